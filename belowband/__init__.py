@@ -1,0 +1,1 @@
+"""Belowband switched-capacitor low-pass filter tools."""

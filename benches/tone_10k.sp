@@ -1,0 +1,17 @@
+* tone_10k: whole filter, range A, 10 kHz stopband tone with a 1 kHz reference tone
+.param range_b=0 amp=0.3 freq=10k amp_ref=0.1 freq_ref=1k tone_start=100u tone_ramp=500u
+.include filter_fixture.inc
+
+vsup vdd 0 {vdd}
+btone tone 0 v = vdd/2 + ramp(time, tone_start, tone_ramp)*(amp*sin(2*pi*freq*(time - tone_start)) + amp_ref*sin(2*pi*freq_ref*(time - tone_start)))
+
+.tran 50n 3m
+.save v(tone) v(vout)
+
+.control
+set num_threads=1
+set numdgt=12
+run
+wrdata vout.txt v(tone) v(vout)
+.endc
+.end

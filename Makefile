@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all capacitors prescaler test signoff typical clean
+.PHONY: all capacitors prescaler test signoff check typical clean
 
 all: capacitors prescaler
 
@@ -27,9 +27,18 @@ build/prescaler.spice: build/prescaler.v scripts/prescaler_spice.py
 test:
 	$(PYTHON) -m pytest -q
 
-# every configuration, whole
+# every configuration, whole, with its wall time
 signoff: all
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "== $$config: signoff wall time $$(( $$(date +%s) - start )) s"; \
+	done
+
+# the tests, the sign-off and what is still open
+check: test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
 
 # the whole filter at the typical corner, range A
 typical: all

@@ -4,20 +4,38 @@
 vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
 
-* master clock, 100 kHz, and controls, each through 50 ohm with 5 ns edges
-vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+* master clock and controls, 50 ohm and 1 ns edges
+* The kit's flip-flops are characterised up to 1.5 ns of input transition.
+* Slower edges let ngspice step across their internal edges at default
+* tolerances, and clk_fs then glitches.
+vclk clk_src 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 rclk clk_src clk 50
-* range 0 -> 1 -> 0 and a reset pulse, each in the middle of a phase
-vrange range_src 0 pwl(0 0 90u 0 90.005u {vdd} 252u {vdd} 252.005u 0)
+
+* Master clock edges rise at 5 us + n*10 us. Every control change lands
+* between them, inside a clk_fs phase:
+*   range 0 -> 1 at 92 us, clk_fs high (range A)
+*   range 1 -> 0 at 332 us, clk_fs low (range B)
+*   reset 212 to 238 us, clk_fs high (range B)
+*   reset 449 to 478 us, clk_fs high (range A)
+*   reset pulse 527 to 529 us, clk_fs high (range A)
+*   reset pulse 568 to 569 us, clk_fs low (range A)
+vrange range_src 0 pwl(0 0 92u 0 92.001u {vdd} 332u {vdd} 332.001u 0)
 rrange range_src range 50
-vrst rst_src 0 pwl(0 0 23u 0 23.005u {vdd} 372u {vdd} 372.005u 0 398u 0 398.005u {vdd})
+vrst rst_src 0 pwl(0 0 23u 0 23.001u {vdd}
++ 212u {vdd} 212.001u 0 238u 0 238.001u {vdd}
++ 449u {vdd} 449.001u 0 478u 0 478.001u {vdd}
++ 527u {vdd} 527.001u 0 529u 0 529.001u {vdd}
++ 568u {vdd} 568.001u 0 569u 0 569.001u {vdd})
 rrst rst_src rst_n 50
 
 xpre clk rst_n range clk_fs vdd 0 prescaler
 xgen clk_fs p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clockgen
+cwfs clk_fs 0 20f
 
-* load on every phase pair: 16 tgates and 100 fF of wire on each line
-.subckt load16 clk clkb ref vdd vss
+* phase line load
+* The filter puts 6 to 15 tgates on a line. We load every line with 24 and
+* the top level's 150 fF wire estimate to keep margin for later sections.
+.subckt phase_load clk clkb ref vdd vss
 x1 ref ref clk clkb vdd vss tgate
 x2 ref ref clk clkb vdd vss tgate
 x3 ref ref clk clkb vdd vss tgate
@@ -34,16 +52,24 @@ x13 ref ref clk clkb vdd vss tgate
 x14 ref ref clk clkb vdd vss tgate
 x15 ref ref clk clkb vdd vss tgate
 x16 ref ref clk clkb vdd vss tgate
-cwire clk vss 100f
-cwireb clkb vss 100f
-.ends load16
+x17 ref ref clk clkb vdd vss tgate
+x18 ref ref clk clkb vdd vss tgate
+x19 ref ref clk clkb vdd vss tgate
+x20 ref ref clk clkb vdd vss tgate
+x21 ref ref clk clkb vdd vss tgate
+x22 ref ref clk clkb vdd vss tgate
+x23 ref ref clk clkb vdd vss tgate
+x24 ref ref clk clkb vdd vss tgate
+cwire clk vss 150f
+cwireb clkb vss 150f
+.ends phase_load
 
-xl1 p1 p1b ref vdd 0 load16
-xl1e p1e p1eb ref vdd 0 load16
-xl2 p2 p2b ref vdd 0 load16
-xl2e p2e p2eb ref vdd 0 load16
+xl1 p1 p1b ref vdd 0 phase_load
+xl1e p1e p1eb ref vdd 0 phase_load
+xl2 p2 p2b ref vdd 0 phase_load
+xl2e p2e p2eb ref vdd 0 phase_load
 
-.tran 50n 520u
+.tran 50n 620u
 
 .control
 set num_threads=1
@@ -51,29 +77,41 @@ save clk_fs p1 p1b p2 p2b p1e p1eb p2e p2eb vdd
 run
 let half = v(vdd)[0] / 2
 let release = 23u
-let last = 470u
+let last = 610u
 
-* walk the clk_fs edges after the first release
+* walk every clk_fs edge after the first release
+* The step past an edge is short, so a glitch on clk_fs shows up as two edges.
 let min_high = 1
 let min_gap = 1
 let min_lead = 1
+let max_dead = 0
 let rise1 = -1
 let rise2 = -1
 let td = release
 while td < last
   meas tran edge when v(clk_fs)=$&half cross=1 td=$&td > /dev/null
-  let probe = edge + 1u
+  let probe = edge + 20n
   meas tran level find v(clk_fs) at=$&probe > /dev/null
   if level > half
-    * phase 2 ends, phase 1 begins
-    meas tran off_a when v(p2)=$&half fall=1 td=$&edge > /dev/null
-    meas tran off_b when v(p2b)=$&half rise=1 td=$&edge > /dev/null
-    meas tran off_c when v(p2e)=$&half fall=1 td=$&edge > /dev/null
-    meas tran off_d when v(p2eb)=$&half rise=1 td=$&edge > /dev/null
-    meas tran on_a when v(p1)=$&half rise=1 td=$&edge > /dev/null
-    meas tran on_b when v(p1b)=$&half fall=1 td=$&edge > /dev/null
-    meas tran on_c when v(p1e)=$&half rise=1 td=$&edge > /dev/null
-    meas tran on_d when v(p1eb)=$&half fall=1 td=$&edge > /dev/null
+    set closing = ( p2 p2b p2e p2eb )
+    set opening = ( p1 p1b p1e p1eb )
+  else
+    set closing = ( p1 p1b p1e p1eb )
+    set opening = ( p2 p2b p2e p2eb )
+  end
+
+  * closing phase, then opening phase
+  meas tran off_a when v($closing[1])=$&half fall=1 td=$&edge > /dev/null
+  meas tran off_b when v($closing[2])=$&half rise=1 td=$&edge > /dev/null
+  meas tran off_c when v($closing[3])=$&half fall=1 td=$&edge > /dev/null
+  meas tran off_d when v($closing[4])=$&half rise=1 td=$&edge > /dev/null
+  meas tran on_a when v($opening[1])=$&half rise=1 td=$&edge > /dev/null
+  meas tran on_b when v($opening[2])=$&half fall=1 td=$&edge > /dev/null
+  meas tran on_c when v($opening[3])=$&half rise=1 td=$&edge > /dev/null
+  meas tran on_d when v($opening[4])=$&half fall=1 td=$&edge > /dev/null
+
+  * length of the phase that closes
+  if level > half
     if rise2 > 0
       let high = off_a - rise2
       if high < min_high
@@ -82,15 +120,6 @@ while td < last
     end
     let rise1 = on_a
   else
-    * phase 1 ends, phase 2 begins
-    meas tran off_a when v(p1)=$&half fall=1 td=$&edge > /dev/null
-    meas tran off_b when v(p1b)=$&half rise=1 td=$&edge > /dev/null
-    meas tran off_c when v(p1e)=$&half fall=1 td=$&edge > /dev/null
-    meas tran off_d when v(p1eb)=$&half rise=1 td=$&edge > /dev/null
-    meas tran on_a when v(p2)=$&half rise=1 td=$&edge > /dev/null
-    meas tran on_b when v(p2b)=$&half fall=1 td=$&edge > /dev/null
-    meas tran on_c when v(p2e)=$&half rise=1 td=$&edge > /dev/null
-    meas tran on_d when v(p2eb)=$&half fall=1 td=$&edge > /dev/null
     if rise1 > 0
       let high = off_a - rise1
       if high < min_high
@@ -99,10 +128,17 @@ while td < last
     end
     let rise2 = on_a
   end
-  let off_last = vecmax(off_a)
-  if off_b > off_last
-    let off_last = off_b
+
+  * dead time, nonoverlap and early lead
+  let off_late = off_a
+  if off_b > off_late
+    let off_late = off_b
   end
+  let dead = off_late - edge
+  if dead > max_dead
+    let max_dead = dead
+  end
+  let off_last = off_late
   if off_c > off_last
     let off_last = off_c
   end
@@ -131,23 +167,26 @@ while td < last
   if lead < min_lead
     let min_lead = lead
   end
-  let td = edge + 1u
+
+  let td = probe
 end
 
 * sample rate in each range
 meas tran ra1 when v(clk_fs)=$&half rise=2 td=40u > /dev/null
 meas tran ra2 when v(clk_fs)=$&half rise=3 td=40u > /dev/null
-meas tran rb1 when v(clk_fs)=$&half rise=2 td=140u > /dev/null
-meas tran rb2 when v(clk_fs)=$&half rise=3 td=140u > /dev/null
+meas tran rb1 when v(clk_fs)=$&half rise=2 td=120u > /dev/null
+meas tran rb2 when v(clk_fs)=$&half rise=3 td=120u > /dev/null
 let fs_a = 1e-3 / (ra2 - ra1)
 let fs_b = 1e-3 / (rb2 - rb1)
 
 let min_phase_us = min_high * 1e6
 let nonoverlap_ns = min_gap * 1e9
 let early_lead_ns = min_lead * 1e9
+let dead_us = max_dead * 1e6
 echo "min_phase_us = $&min_phase_us"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "early_lead_ns = $&early_lead_ns"
+echo "dead_us = $&dead_us"
 echo "fs_a_khz = $&fs_a"
 echo "fs_b_khz = $&fs_b"
 .endc

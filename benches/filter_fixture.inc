@@ -2,7 +2,7 @@
 .include ../cells/belowband.spice
 .include ../build/prescaler.spice
 
-.param tclock=10u tedge=5n tstart_clk=25u trelease=65u
+.param tclock=10u tedge=1n tstart_clk=25u trelease=65u
 .func ramp(t, ts, tr) {t < ts ? 0 : (t < ts + tr ? 0.5 - 0.5*cos(pi*(t - ts)/tr) : 1)}
 
 * reference from vdd/2 through 100 ohm with 10 nF
@@ -13,7 +13,10 @@ cref vref 0 10n
 * bias current, sunk by the bias diode
 ibias vdd ibias 10u
 
-* master clock through 50 ohm, 5 ns edges
+* master clock through 50 ohm, 1 ns edges
+* The kit's flip-flops are characterised up to 1.5 ns of input transition. At
+* 5 ns, ngspice's default steps cross their internal edges and a latch can flip
+* between clock edges.
 vclk clksrc 0 pulse(0 {vdd} {tstart_clk} {tedge} {tedge} {tclock/2 - tedge} {tclock})
 rclk clksrc clk 50
 

@@ -88,6 +88,8 @@ def netlist():
         lines.append(f"alter iz_{name} acmag = 1")
     lines.append(f"ac {SWEEP}")
 
+    # The phase is folded into [-360, 0) before the margin is taken, because an
+    # unstable loop can wrap past +180 degrees and would read as a large margin.
     for name in LOADS:
         lines += [
             "",
@@ -99,7 +101,7 @@ def netlist():
             f"let tph_{name} = 180/pi*cph(t)",
             f"meas ac fu_{name} when tdb_{name}=0 fall=1",
             f"meas ac phase_{name} find tph_{name} when tdb_{name}=0 fall=1",
-            f"let pm = 180 + phase_{name}",
+            f"let pm = phase_{name} - 360*floor(phase_{name}/360) - 180",
             f"let ugf = fu_{name}/1e6",
             f"let bias = op1.bias_{name}",
             f"echo {name}",

@@ -5,15 +5,19 @@
 vsup vdd 0 pwl(0 0 20u {vdd})
 btone tone 0 v = vdd/2 + amp*ramp(time, tone_start, tone_ramp)*sin(2*pi*freq*(time - tone_start))
 
-.tran 50n 3m
-.save v(tone) v(vout) i(vsup)
-.meas tran supply_a avg i(vsup) from=2m to=3m
-.meas tran power_uw param='-supply_a*vdd*1e6'
+.tran 0.5u 3m
+.save v(tone) v(vout) v(vdd) i(vsup)
 
 .control
 set num_threads=1
 set numdgt=12
 run
 wrdata vout.txt v(tone) v(vout)
+
+* supply power over the fit window, bias current included
+meas tran supply_a avg i(vsup) from=2m to=3m > /dev/null
+meas tran supply_v avg v(vdd) from=2m to=3m > /dev/null
+let power_uw = -1e6*supply_a*supply_v
+echo "power_uw = $&power_uw"
 .endc
 .end

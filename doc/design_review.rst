@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second set of cases
+was raised later against the same plan. Each finding is listed with the case
+that fails, its severity, what the design does about it and the test or run
+that covers it. Where the covering run does not exist yet, the row says so,
+and the missing part stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The cascade has a delay-free path of 0.0148 (-36.6 dB). If vin reaches
+       a virtual ground through a whole phase, vout carries 0.0148·vin(t)
+       between samples and the raw 10 kHz fit reads about 41 dB instead of
+       60 dB.
+     - vout is a staircase held for a whole period. The first section samples
+       vin on capacitors only, and every section's output OTA takes charge in
+       phase 2. The first section realises its zero at z = -1 with a second
+       integrator (s1b) that keeps the previous input sample.
+     - ``tests/test_measure.py`` (staircase plus 0.0148·vin(t) against its
+       formula) and ``tone_10k`` at every corner in ``signoff run``.
+   * - R2
+     - high
+     - A dead filter passes the stopband rows, for example with clk_fs stopped
+       in range B.
+     - ``tone_10k`` and ``tone_b_5k`` carry a 1 kHz reference tone, judged by
+       function_a and function_b.
+     - The rows at every corner. The planted fault that stops clk_fs in range B
+       belongs with the logic and is not built yet (pending).
+   * - R3
+     - high
+     - No transistor row sees the high-Q section. Removing its zeros moves the
+       1 kHz gain by only 0.08 dB.
+     - The agreement bench compares the model with the transistors at 4 kHz
+       and 10 kHz, and a 0.5 to 12 kHz sweep is recorded against the model.
+     - Not built yet: the model, the agreement bench, the sweep and the
+       planted fault that removes the high-Q feed-in capacitor (pending).
+   * - R4
+     - high
+     - Eighteen whole-circuit runs of 3.5 to 6 ms take about 100 CPU minutes,
+       and tighter tolerances multiply that.
+     - Few long runs, a smooth tone start, short fit windows, and the CPU time
+       per fs period recorded to budget CI.
+     - The figures in ``doc/design_notes.rst``, from the first CI run.
+   * - R5
+     - high
+     - The -60 dB figures sit below ngspice's default tolerance, and the
+       agreement row needs the 10 kHz notch placed to about 0.5 %.
+     - Each tone figure is rerun at ten times tighter tolerances, and the model
+       measures its held output through the same fit.
+     - Not run yet: the convergence reruns come with the corner work, the
+       model test with the model (pending).
+   * - R6
+     - medium
+     - An nfet_01v8 pair at slow_cold leaves 10 to 90 mV across the tail, and a
+       PMOS nulling device with its gate at vss would be off.
+     - nfet_01v8_lvt input pair and an NMOS nulling device with its gate at
+       vdd.
+     - ``ota_dc`` at every corner (rows ota_tail_headroom and
+       ota_pair_headroom, inputs at vref ± 0.15 V).
+   * - R7
+     - medium
+     - Standard-threshold switches at vref are in subthreshold at slow_cold and
+       two in series miss the 100 ns settling budget.
+     - Low-threshold transmission gates, budgeted as two in series at +3 sigma
+       threshold.
+     - ``switch`` at every corner (row switch_settling, nominal and +3 sigma
+       threshold). Mismatch samples of the switch are not run yet.
+   * - R8
+     - medium
+     - A 0.5 % shift of the high-Q pole costs 0.26 dB of ripple, and the MIM
+       edge term puts 0.25 % errors on fractional cells drawn with the unit's
+       aspect ratio.
+     - Fractional cells keep the unit's perimeter-to-area ratio, and the
+       high-Q pole is budgeted at 0.2 %.
+     - ``tests/test_design.py`` checks the perimeter-to-area ratio of every
+       fractional cell. The extracted pole and the model's ripple come with the
+       layout and the model (pending).
+   * - R9
+     - medium
+     - The smallest capacitor set gives 186 uV of kT/C noise against a 100 uV
+       budget.
+     - About 165 units (83 pF), each OTA's group scaled by its noise share.
+     - ``tests/test_design.py`` (noise budget met at 85 C). The model's dr_db
+       is not built yet (pending).
+   * - R10
+     - medium
+     - Tones near fs alias into the passband.
+     - None in the circuit, because the specification fixes the input. The
+       datasheet will state the alias response.
+     - The recorded run at fs - 1 kHz is not run yet.
+   * - R11
+     - low
+     - An asynchronous reset or a range change can cut a phase short.
+     - clk_fs comes from a flip-flop, range and the release of rst_n are
+       synchronised, a range change waits for the end of a period, and an
+       asserted reset stops clk_fs only at a half-period boundary.
+     - ``clocks`` at every corner (rows clock_phase and clock_nonoverlap).
+   * - R12
+     - low
+     - The loop bench has no DC operating point with the clocks frozen.
+     - A bench-only 1 GH inductor across each integrating capacitor.
+     - ``loop`` prints each OTA's output bias (row loop_output_bias, within
+       10 mV of vref).
+   * - R13
+     - low
+     - No bench prints the clock feedthrough.
+     - ``tone_1k`` prints feedthrough_mv, the fs component of vout.
+     - ``tone_1k`` at every corner (printed, no limit).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - A first section that takes vin only through switched capacitors on one
+       OTA cannot keep vin[n-1], so it realises 1/(1 - p·z^-1) without the
+       zero at z = -1. The gain error is 0.44 dB at 5 kHz, which breaks the
+       ripple row.
+     - Already handled. The first section has a second OTA (s1b) that holds
+       the previous input sample, so the zero at z = -1 is exact and no
+       track-and-hold is needed. The six OTAs match the power budget.
+     - ``tests/test_design.py`` (cascade against scipy within 0.01 dB, and
+       the first-order section against its bilinear pole).
+   * - S2
+     - high
+     - No configuration requires DRC and LVS of the drawn high-Q biquad, so a
+       faulty layout would pass CI.
+     - A configuration of kind analog for biquad_highq, with DRC, LVS and the
+       benches on the extracted netlist, run by CI.
+     - Not built yet: it comes with the layout and stands in
+       ``signoff/pending``.

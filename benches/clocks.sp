@@ -81,6 +81,7 @@ let last = 610u
 
 * walk every clk_fs edge after the first release
 * The step past an edge is short, so a glitch on clk_fs shows up as two edges.
+* A failed search leaves edge where it was and ends the walk.
 let min_high = 1
 let min_gap = 1
 let min_lead = 1
@@ -90,6 +91,9 @@ let rise2 = -1
 let td = release
 while td < last
   meas tran edge when v(clk_fs)=$&half cross=1 td=$&td > /dev/null
+  if edge < td
+    break
+  end
   let probe = edge + 20n
   meas tran level find v(clk_fs) at=$&probe > /dev/null
   if level > half

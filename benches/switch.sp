@@ -75,8 +75,8 @@ while i < 6
   let j = i + 1
   let first = levels[i] - 0.1 * exp(-1)
   let second = levels[i] - 0.1 * exp(-2)
-  meas tran t_e1 when v(t$&j)=$&first rise=1
-  meas tran t_e2 when v(t$&j)=$&second rise=1
+  meas tran t_e1 when v(t$&j)=$&first rise=1 > /dev/null
+  meas tran t_e2 when v(t$&j)=$&second rise=1 > /dev/null
   let tau[i] = (t_e2 - t_e1) * 1e9
   let i = i + 1
 end

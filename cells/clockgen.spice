@@ -34,7 +34,7 @@ xc2 out vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 xi1 in true vdd vss clk_inv wn=0.5 wp=1
 xpn in vdd comp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpp in vss comp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* drivers: 16 tgate gates plus 100 fF of wire with edges of a few ns
+* drivers: 24 tgate gates plus 150 fF of wire, edges under 2 ns at slow_cold
 xi2 true out vdd vss clk_inv wn=2 wp=4
 xi3 comp outb vdd vss clk_inv wn=2 wp=4
 .ends clk_outpair
@@ -43,12 +43,15 @@ xi3 comp outb vdd vss clk_inv wn=2 wp=4
 .subckt clk_phase clock other otherb early earlyb late lateb vdd vss
 xfb other other_off vdd vss clk_inv
 xnand clock other_off otherb start vdd vss clk_nand3
-* nonoverlap delay, 10 ns or more at fast_hot
-xd1 start gap vdd vss clk_delay l=2 side=5
+* nonoverlap delay
+* The 7 um caps give 14 ns of nonoverlap at fast_hot (8 ns with 5 um).
+* At slow_cold this grows to 36 ns and the phase comes out 60 ns short of 10 us.
+xd1 start gap vdd vss clk_delay l=2 side=7
 xi1 gap early_in vdd vss clk_inv
 xo1 early_in early earlyb vdd vss clk_outpair
-* lead of the early phase, 3 ns or more at fast_hot
-xd2 gap lead vdd vss clk_delay l=1 side=3
+* early lead
+* The 5 um caps give a lead of 4.4 ns at fast_hot (2.2 ns with 3 um).
+xd2 gap lead vdd vss clk_delay l=1 side=5
 xi2 lead late_in vdd vss clk_inv
 xo2 late_in late lateb vdd vss clk_outpair
 .ends clk_phase

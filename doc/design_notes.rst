@@ -28,6 +28,21 @@ one and the crossover is highest. The nulling device, an NMOS with its gate at
 vdd, swings from 4.4 kΩ at slow_cold to 26 kΩ at fast_hot, so the zero that
 should cancel the output pole moves with the corner.
 
+Fix: the nulling device is a native 3.3 V nfet (nfet_03v3_nvt, 0.45/0.5) with
+its gate at vdd and its body at vss. Its threshold is near zero, so it conducts
+with its source at n1 (0.91 V at slow_cold to 1.62 V at fast_hot), where a
+1.8 V nfet with its body at vss is off. It measures 7.0 to 10.8 kΩ over the
+corners, about three times 1/gm of the second stage, and it needs no deep
+n-well. The second stage was widened to 200/2 for 350 uS, and the Miller
+capacitor is 4.6 pF. The worst phase margin is now 66.4 degrees (``loop``,
+fast_hot, b1b_p1) and the light configurations sit near 85 degrees. Note that
+the layout will need the native and thick-oxide layers for this one device.
+
+The loop bench also had a fault of its own. It took the margin from an
+unwrapped phase, so with the planted nulling fault one configuration read 294
+to 300 degrees and would have passed. The phase is now folded into
+[-360, 0) before the margin is taken.
+
 Clock edges and the kit's flip-flops
 ------------------------------------
 
@@ -58,7 +73,23 @@ asserted mid-phase cut a phase short (``clocks``, typical: 6.98 us against a
 
 Fix: the divider flip-flops have no asynchronous reset. An asserted reset
 stops clk_fs low at the next half-period boundary, so every phase the clock
-generator sees is whole.
+generator sees is whole. The shortest phase is now 9.94 us (``clocks``,
+slow_cold), with range and rst_n toggled mid-phase in both ranges.
+
+This leaves one point open for the logic work. Because count, range_active and
+clk_fs have no reset, a gate-level simulation of the synthesised netlist with
+the kit's Verilog models keeps clk_fs unknown for the whole run. The RTL
+simulation clears them within two clocks, and so does the transistor run.
+
+Clock generator margins at fast_hot
+-----------------------------------
+
+The first clock generator gave 7.9 ns of nonoverlap and 2.2 ns of early lead at
+fast_hot (``clocks``), against 10 ns and 3 ns. The MIM loads of the delay
+stages were enlarged (nonoverlap 5 um to 7 um sides, lead 3 um to 5 um), which
+gives 13.9 ns and 4.4 ns at fast_hot. Note that the clocks bench reads the
+nonoverlap up to 2 ns short, because ngspice crosses each phase edge in one 2
+to 3 ns step at its default settings. The error is on the safe side.
 
 Supply power measure
 --------------------

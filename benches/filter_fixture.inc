@@ -10,6 +10,10 @@ vrefsrc refsrc 0 {vdd/2}
 rref refsrc vref 100
 cref vref 0 10n
 
+* Gear integration: with trapezoidal steps of 0.5 us, clk_fs glitched after
+* 4 ms of a range B run because the step across a clock edge rang.
+.options method=gear
+
 * bias current, sunk by the bias diode
 ibias vdd ibias 10u
 

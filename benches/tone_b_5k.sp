@@ -5,7 +5,7 @@
 vsup vdd 0 {vdd}
 btone tone 0 v = vdd/2 + ramp(time, tone_start, tone_ramp)*(amp*sin(2*pi*freq*(time - tone_start)) + amp_ref*sin(2*pi*freq_ref*(time - tone_start)))
 
-.tran 0.5u 5m
+.tran 0.5u 4m
 .save v(tone) v(vout)
 
 .control

@@ -10,10 +10,6 @@ vrefsrc refsrc 0 {vdd/2}
 rref refsrc vref 100
 cref vref 0 10n
 
-* Gear integration: with trapezoidal steps of 0.5 us, clk_fs glitched after
-* 4 ms of a range B run because the step across a clock edge rang.
-.options method=gear
-
 * bias current, sunk by the bias diode
 ibias vdd ibias 10u
 
@@ -23,6 +19,14 @@ ibias vdd ibias 10u
 * between clock edges.
 vclk clksrc 0 pulse(0 {vdd} {tstart_clk} {tedge} {tedge} {tclock/2 - tedge} {tclock})
 rclk clksrc clk 50
+
+* step marker, bench only
+* Breakpoints through the first 3 ns of every master clock edge keep ngspice's
+* steps short while the flip-flops switch. Without them a single step of over
+* a nanosecond can cross a latch's internal edge and flip it. The times follow
+* tclock and tstart_clk.
+vmark mark 0 pwl(0 0 0.5n 1u 1n 0 1.5n 1u 2n 0 3n 1u 5000n 0 5000.5n 1u 5001n 0 5001.5n 1u 5002n 0 5003n 1u 10u 0) r=0 td={tstart_clk}
+rmark mark 0 1k
 
 * reset released after four clocks, range from the bench
 vrst rstsrc 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd})

@@ -64,6 +64,33 @@ Liberty), which any real clock source at the pin must meet anyway. With 1 ns
 edges the prescaler runs clean at default tolerances and a maximum step of
 0.5 us.
 
+Clock glitches at the corners
+-----------------------------
+
+With 1 ns edges, trapezoidal integration and a 0.5 us maximum step, the range
+B run (``tone_b_5k``, typical) read 41.7 dB of attenuation and +1.06 dB of
+reference gain. From 4.06 ms on, clk_fs glitched at some clock edges, and p1
+and p2 dropped whole phases. At one such edge ngspice stepped 1.5 ns from the
+start of a 1 ns clock edge, and the flip-flop outputs rang between the rails.
+A 50 ns maximum step kept the run clean but took 21 minutes.
+
+Gear integration looked like a cure at typical, but the first whole sign-off
+run with it (23:35 on 2026-12-23) failed at both other corners. At slow_cold
+clk_fs toggled on both clock edges from 375 us on, so the filter ran at
+100 kHz and ``tone_1k`` read -35.8 dB of THD. At fast_hot in range B clk_fs
+stalled for up to 460 us at a time, and ``tone_b_5k`` read 13.3 dB of
+attenuation and -1.23 dB of reference gain. Short runs of 1.2 to 1.5 ms
+showed that the outcome flipped with the method and even with 5 fF of wire
+capacitance on the prescaler's nets, so the fault is in how the steps land on
+the clock edges, not in the circuit.
+
+Fix: the fixture keeps trapezoidal integration and adds a bench-only PWL source
+(into 1 kΩ, connected to nothing else) whose breakpoints fall at 0, 0.5, 1,
+1.5, 2 and 3 ns after every master clock edge. ngspice then takes short steps
+while the flip-flops switch and long ones in between. The same 1.2 ms runs
+that glitched without it (slow_cold, range A) and stalled (fast_hot, range B)
+ran clean with it, at about 25 % more time points.
+
 Reset cutting a phase
 ---------------------
 

@@ -124,3 +124,32 @@ Supply power measure
 A ``.meas ... param=`` line that multiplied the averaged supply current by the
 vdd parameter never produced a value. Power is now taken from the averaged
 current and the averaged supply node in the control block.
+
+Run time and CI budget
+----------------------
+
+The first whole-circuit runs used a 50 ns maximum step, which took about 10
+CPU minutes for 3 ms. The fit windows were then placed after the start-up
+transient of the high-Q section, which decays with a time constant of about
+0.27 ms in range A and twice that in range B. With the window at 1.5 to 2.5
+ms the leftover ringing read as -58 dB at 5 kHz, so ``tone_1k`` gave -57.4 dB
+of THD at typical. Moving the window to 2 to 3 ms gave -70.0 dB, and the
+10 kHz run lost 6 to 12 dB of attenuation in the earlier window, so every
+tone run keeps its late window (2 to 3 ms in range A, 3 to 4 ms in range B).
+
+In the clean-clone CI run of commit ac92423, the twelve whole-circuit runs
+shared the machine's 8 cores and ``signoff run`` took 1246 s, with 1293 s for
+all of ``.ci/run``. ``tone_1k`` at typical took 681 s for 3 ms, which is 150
+periods at 50 kHz, so one fs period costs about 4.5 CPU seconds with the step
+marker and a 0.5 us maximum step.
+
+Open at slow_cold: the output stops holding
+-------------------------------------------
+
+``tone_1k`` at slow_cold reads -34.0 dB of THD and 8.3 mV at fs in the CI run,
+while the 1 kHz gain is met. A 0.8 ms rerun at slow_cold with the supply ramp
+shows clk_fs, p1 and p2 regular, but from about 0.45 ms, as the tone reaches
+full amplitude, vout and the section outputs n1 and n2 move in phase 1 as well
+as in phase 2. The runs without the supply ramp (``tone_10k`` and
+``tone_b_5k``) are clean at slow_cold. The cause is not found yet. The row
+stays in ``signoff/pending`` with its figure, and the corner work takes it up.

@@ -26,10 +26,30 @@ held for a whole sample period.
 
 ## Results
 
-First cut, schematic with estimated wire loads, range A unless stated. Each
-figure names the bench and corner of the run that gave it.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit
+ac92423 (2026-12-24, `signoff run signoff/belowband.toml`, schematic with
+estimated wire loads). Each row names its bench, and each column its corner.
 
-RESULTS_TABLE
+| row | bench and figure | typical | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|
+| gain_1k, function_typical | tone_1k gain_db | -0.069 dB | +0.024 dB | -0.071 dB | ±0.3 dB |
+| thd_1k | tone_1k thd_db, 0.8 Vpp | -71.3 dB | -34.0 dB (unmet) | -66.5 dB | -60 dB max |
+| power | tone_1k power_uw | 350.6 uW | 312.8 uW | 390.1 uW | 400 uW max at typical |
+| (recorded) | tone_1k feedthrough_mv | 0.059 mV | 8.32 mV | 0.178 mV | none |
+| atten_10k | tone_10k atten_db | 59.0 dB | 61.2 dB | 59.5 dB | 40 dB min |
+| function_a | tone_10k ref_gain_db | -0.062 dB | -0.075 dB | -0.068 dB | ±0.3 dB |
+| atten_b_5k | tone_b_5k atten_db, range B | 49.7 dB | 62.7 dB | 47.2 dB | 40 dB min |
+| function_b | tone_b_5k ref_gain_db, range B | -0.275 dB | -0.033 dB | -0.255 dB | ±0.3 dB |
+| phase_margin | loop pm_deg, worst of 12 | 67.0° | 68.4° | 66.4° | 60° min |
+
+With three fixed-seed mismatch samples at typical, tone_10k gives 58.6 to
+59.7 dB of attenuation and -0.068 to -0.061 dB of reference gain. The block
+benches of the same run give an OTA gain of 78.6 dB or more (ota_dc), a tail
+margin of 116 mV at slow_cold (ota_dc), a switch time constant of 56.5 ns at
+slow_cold with +3 sigma thresholds (switch), and a shortest phase of 9.94 us
+with 13.9 ns of nonoverlap (clocks). The thd_1k row at slow_cold is open, and
+`signoff/pending` carries it with its figure. The verdict is SIGNOFF OPEN, so
+Belowband is not signed off yet.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`,
 which CI prints at the end of every run.

@@ -150,6 +150,7 @@ Open at slow_cold: the output stops holding
 while the 1 kHz gain is met. A 0.8 ms rerun at slow_cold with the supply ramp
 shows clk_fs, p1 and p2 regular, but from about 0.45 ms, as the tone reaches
 full amplitude, vout and the section outputs n1 and n2 move in phase 1 as well
-as in phase 2. The runs without the supply ramp (``tone_10k`` and
-``tone_b_5k``) are clean at slow_cold. The cause is not found yet. The row
+as in phase 2. The stopband runs (``tone_10k`` and ``tone_b_5k``) are clean at
+slow_cold, but most of their input lies in the stopband, so their internal
+nodes carry little signal. The cause is not found yet. The row
 stays in ``signoff/pending`` with its figure, and the corner work takes it up.

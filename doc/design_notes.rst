@@ -147,10 +147,13 @@ Open at slow_cold: the output stops holding
 -------------------------------------------
 
 ``tone_1k`` at slow_cold reads -34.0 dB of THD and 8.3 mV at fs in the CI run,
-while the 1 kHz gain is met. A 0.8 ms rerun at slow_cold with the supply ramp
-shows clk_fs, p1 and p2 regular, but from about 0.45 ms, as the tone reaches
-full amplitude, vout and the section outputs n1 and n2 move in phase 1 as well
-as in phase 2. The stopband runs (``tone_10k`` and ``tone_b_5k``) are clean at
-slow_cold, but most of their input lies in the stopband, so their internal
-nodes carry little signal. The cause is not found yet. The row
-stays in ``signoff/pending`` with its figure, and the corner work takes it up.
+while the 1 kHz gain is met. A 0.7 ms rerun at slow_cold with the supply ramp
+shows clk_fs, p1 and p2 regular. In phase 1 the held outputs take a kick when
+the next section's input capacitors connect, and they mostly return within
+0.6 us. The same measure was not taken at typical. At full amplitude, though, some phase-1 intervals end
+with vout up to 12 mV and n2 up to 8 mV away from where they started, so the
+output is no longer a clean staircase. The stopband runs (``tone_10k`` and
+``tone_b_5k``) are clean at slow_cold, but most of their input lies in the
+stopband, so their internal nodes carry little signal. The cause is not found
+yet. The row stays in ``signoff/pending`` with its figure, and the corner work
+takes it up.

@@ -141,7 +141,8 @@ In the clean-clone CI run of commit ac92423, the twelve whole-circuit runs
 shared the machine's 8 cores and ``signoff run`` took 1246 s, with 1293 s for
 all of ``.ci/run``. ``tone_1k`` at typical took 681 s for 3 ms, which is 150
 periods at 50 kHz, so one fs period costs about 4.5 CPU seconds with the step
-marker and a 0.5 us maximum step.
+marker and a 0.5 us maximum step. The second clean-clone run, on commit
+4ce8673, took 1278 s for ``signoff run`` and 1326 s for all of ``.ci/run``.
 
 Open at slow_cold: the output stops holding
 -------------------------------------------

@@ -48,8 +48,9 @@ benches of the same run give an OTA gain of 78.6 dB or more (ota_dc), a tail
 margin of 116 mV at slow_cold (ota_dc), a switch time constant of 56.5 ns at
 slow_cold with +3 sigma thresholds (switch), and a shortest phase of 9.94 us
 with 13.9 ns of nonoverlap (clocks). The thd_1k row at slow_cold is open, and
-`signoff/pending` carries it with its figure. The verdict is SIGNOFF OPEN, so
-Belowband is not signed off yet.
+`signoff/pending` carries it with its figure. A second clean-clone run on
+commit 4ce8673, which adds that row to the pending list, gave the same figures
+and ended SIGNOFF OPEN, so Belowband is not signed off yet.
 
 Rows not met yet, and parts not built yet, are listed in `signoff/pending`,
 which CI prints at the end of every run.

@@ -23,8 +23,8 @@ rclk clksrc clk 50
 * step marker, bench only
 * Breakpoints through the first 3 ns of every master clock edge keep ngspice's
 * steps short while the flip-flops switch. Without them a single step of over
-* a nanosecond can cross a latch's internal edge and flip it. The times follow
-* tclock and tstart_clk.
+* a nanosecond can cross a latch's internal edge and flip it. The delay follows
+* tstart_clk, but the times are typed for tclock = 10u.
 vmark mark 0 pwl(0 0 0.5n 1u 1n 0 1.5n 1u 2n 0 3n 1u 5000n 0 5000.5n 1u 5001n 0 5001.5n 1u 5002n 0 5003n 1u 10u 0) r=0 td={tstart_clk}
 rmark mark 0 1k
 

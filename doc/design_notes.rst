@@ -61,8 +61,8 @@ made a whole-circuit run five times slower.
 Fix: the benches drive clk, rst_n and range with 1 ns edges through 50 Ω.
 That is inside the cells' characterised input transition (1.5 ns in the kit's
 Liberty), which any real clock source at the pin must meet anyway. With 1 ns
-edges the prescaler runs clean at default tolerances and a maximum step of
-0.5 us.
+edges the prescaler alone ran clean over 1 ms at default tolerances. The whole
+circuit needed more, as the next note shows.
 
 Clock glitches at the corners
 -----------------------------
@@ -74,12 +74,12 @@ and p2 dropped whole phases. At one such edge ngspice stepped 1.5 ns from the
 start of a 1 ns clock edge, and the flip-flop outputs rang between the rails.
 A 50 ns maximum step kept the run clean but took 21 minutes.
 
-Gear integration looked like a cure at typical, but the first whole sign-off
-run with it (23:35 on 2026-12-23) failed at both other corners. At slow_cold
-clk_fs toggled on both clock edges from 375 us on, so the filter ran at
-100 kHz and ``tone_1k`` read -35.8 dB of THD. At fast_hot in range B clk_fs
-stalled for up to 460 us at a time, and ``tone_b_5k`` read 13.3 dB of
-attenuation and -1.23 dB of reference gain. Short runs of 1.2 to 1.5 ms
+Gear integration looked like a cure at typical, but in the first whole
+sign-off run with it (23:35 on 2026-12-23) clk_fs stalled for up to 460 us at
+a time at fast_hot in range B, and ``tone_b_5k`` read 13.3 dB of attenuation
+and -1.23 dB of reference gain. The same run read -35.8 dB of THD at
+slow_cold. That miss came back unchanged with the fix below and is the open
+row described at the end of these notes, not a clock fault. Short runs of 1.2 to 1.5 ms
 showed that the outcome flipped with the method and even with 5 fF of wire
 capacitance on the prescaler's nets, so the fault is in how the steps land on
 the clock edges, not in the circuit.

@@ -30,8 +30,9 @@ module prescaler (
 
   // divider
   // These flops have no asynchronous reset on purpose. An asserted reset only
-  // holds clk_fs low from the next half-period boundary, and a flop left
-  // unknown at power-up is settled within two clocks by the half_end term.
+  // holds clk_fs low from the next half-period boundary. In RTL simulation and
+  // in the transistor runs, a state left unknown at power-up settles within two
+  // clocks. A gate-level simulation keeps it unknown, which is still open.
   logic range_active;
   logic count;
   logic half_end;

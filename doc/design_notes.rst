@@ -2,7 +2,10 @@ Design notes
 ============
 
 Failures met while building the first cut, each with its cause and the fix.
-Figures name the bench and corner that gave them.
+Figures name the bench and corner that gave them, and every figure here comes
+from a schematic simulation. Where no CI run or sign-off run is named, the
+figure comes from a single-bench ``signoff sim`` run of that bench and corner
+made while the fix was worked out, and the run itself is not kept.
 
 First-order section without its zero
 ------------------------------------

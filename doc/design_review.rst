@@ -6,6 +6,9 @@ was raised later against the same plan. Each finding is listed with the case
 that fails, its severity, what the design does about it and the test or run
 that covers it. Where the covering run does not exist yet, the row says so,
 and the missing part stands in ``signoff/pending``.
+Figures in the failing-case column are calculations made when the plan was
+reviewed, not simulations. Figures in the last column come from the named
+run.
 
 Findings of the first review
 ----------------------------
@@ -31,7 +34,7 @@ Findings of the first review
        integrator (s1b) that keeps the previous input sample.
      - ``tests/test_measure.py`` (staircase plus 0.0148·vin(t) against its
        formula) and ``tone_10k`` at every corner: 59.0, 61.2 and 59.5 dB at
-       typical, slow_cold and fast_hot in the CI run of ac92423.
+       typical, slow_cold and fast_hot in the schematic CI run of ac92423.
    * - R2
      - high
      - A dead filter passes the stopband rows, for example with clk_fs stopped
@@ -39,7 +42,7 @@ Findings of the first review
      - ``tone_10k`` and ``tone_b_5k`` carry a 1 kHz reference tone, judged by
        function_a and function_b.
      - function_a and function_b at every corner (range B reference gain
-       -0.275, -0.033 and -0.255 dB in the CI run of ac92423). The planted
+       -0.275, -0.033 and -0.255 dB in the schematic CI run of ac92423). The planted
        fault that stops clk_fs in range B belongs with the logic and is not
        built yet (pending).
    * - R3
@@ -73,7 +76,7 @@ Findings of the first review
        vdd.
      - ``ota_dc`` at every corner (rows ota_tail_headroom and
        ota_pair_headroom, inputs at vref ± 0.15 V). The tail keeps 116 mV
-       above Vdsat at slow_cold in the CI run of ac92423.
+       above Vdsat at slow_cold in the schematic CI run of ac92423.
    * - R7
      - medium
      - Standard-threshold switches at vref are in subthreshold at slow_cold and
@@ -81,7 +84,7 @@ Findings of the first review
      - Low-threshold transmission gates, budgeted as two in series at +3 sigma
        threshold.
      - ``switch`` at every corner (row switch_settling, nominal and +3 sigma
-       threshold): 56.5 ns at slow_cold in the CI run of ac92423. Mismatch
+       threshold): 56.5 ns at slow_cold in the schematic CI run of ac92423. Mismatch
        samples of the switch are not run yet.
    * - R8
      - medium
@@ -113,20 +116,20 @@ Findings of the first review
        synchronised, a range change waits for the end of a period, and an
        asserted reset stops clk_fs only at a half-period boundary.
      - ``clocks`` at every corner (rows clock_phase and clock_nonoverlap):
-       shortest phase 9.94 us and nonoverlap 13.9 ns or more in the CI run of
+       shortest phase 9.94 us and nonoverlap 13.9 ns or more in the schematic CI run of
        ac92423.
    * - R12
      - low
      - The loop bench has no DC operating point with the clocks frozen.
      - A bench-only 1 GH inductor across each integrating capacitor.
      - ``loop`` prints each OTA's output bias (row loop_output_bias, within
-       10 mV of vref). The largest was 0.065 mV in the CI run of ac92423.
+       10 mV of vref). The largest was 0.065 mV in the schematic CI run of ac92423.
    * - R13
      - low
      - No bench prints the clock feedthrough.
      - ``tone_1k`` prints feedthrough_mv, the fs component of vout.
      - ``tone_1k`` at every corner (printed, no limit): 0.059, 8.3 and
-       0.178 mV in the CI run of ac92423. The slow_cold figure belongs to the
+       0.178 mV in the schematic CI run of ac92423. The slow_cold figure belongs to the
        open thd_1k row.
 
 Cases of the second review

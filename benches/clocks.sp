@@ -1,13 +1,13 @@
 * prescaler and clock generator, range and reset changes
-.include build/prescaler.spice
+* The prescaler is the synthesised netlist in Icarus, as in the whole-filter
+* runs. Its transistor netlist dropped edges in mismatch samples, from the
+* same integration fault as the whole-filter runs.
+.include prescaler_cosim.inc
 
 vdd vdd 0 {vdd}
 vref ref 0 {vdd/2}
 
 * master clock and controls, 50 ohm and 1 ns edges
-* The kit's flip-flops are characterised up to 1.5 ns of input transition.
-* Slower edges let ngspice step across their internal edges at default
-* tolerances, and clk_fs then glitches.
 vclk clk_src 0 pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 rclk clk_src clk 50
 
@@ -69,6 +69,11 @@ xl1e p1e p1eb ref vdd 0 phase_load
 xl2 p2 p2b ref vdd 0 phase_load
 xl2e p2e p2eb ref vdd 0 phase_load
 
+* Tighter truncation error so that every phase edge gets a few steps. At the
+* default of 7, one step of 2 to 3 ns crosses an edge and the interpolated
+* crossings read the nonoverlap up to 3 ns short, which is more than mismatch
+* moves it.
+.options trtol=1
 .tran 50n 620u
 
 .control

@@ -1,0 +1,169 @@
+"""Sample clock check of a whole-filter run, run as a bench post script."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+# nominal clk_fs half period by range pin level
+HALF_PERIOD = {False: 10e-6, True: 20e-6}
+TOLERANCE = 0.01
+
+# A range change reaches the divider after two master clocks and takes effect
+# at the next period end, which is at most one range B period later. Periods
+# that start this long after a change may run at either rate.
+SETTLE = 60e-6
+
+# vectors written by the benches, in this order
+VECTORS = ("clk_fs", "rst_n", "range", "vdd")
+
+# Below this supply the levels mean nothing, so a file that never reaches it
+# is refused.
+VDD_FLOOR = 0.5
+
+
+class ClockError(Exception):
+    pass
+
+
+def read_levels(path):
+    """Time and the four vectors of a wrdata file, each vector with its own time column."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as stream:
+            text = stream.readlines()
+    except OSError as error:
+        raise ClockError(f"{path}: cannot read ({error.strerror})") from None
+
+    rows = []
+    for number, line in enumerate(text, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            if not rows and all(not _is_number(field) for field in fields):
+                continue
+            raise ClockError(f"{path}: line {number}: not a number in {line.strip()!r}") from None
+        if len(values) != 2 * len(VECTORS):
+            raise ClockError(f"{path}: line {number}: {len(values)} fields, expected "
+                             f"{2 * len(VECTORS)} (time and value of {', '.join(VECTORS)})")
+        rows.append(values)
+    if len(rows) < 2:
+        raise ClockError(f"{path}: fewer than two rows of data")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ClockError(f"{path}: holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise ClockError(f"{path}: the vectors have different time columns")
+    if np.any(np.diff(time) < 0):
+        raise ClockError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(VECTORS)}
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+def crossings(time, value, threshold):
+    """Times where value crosses threshold, and whether it rises there."""
+    above = value > threshold
+    index = np.flatnonzero(above[1:] != above[:-1]) + 1
+    before = value[index - 1] - threshold[index - 1]
+    after = value[index] - threshold[index]
+    span = time[index] - time[index - 1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        fraction = np.where(after != before, before / (before - after), 1.0)
+    return time[index - 1] + fraction * span, above[index]
+
+
+def count_faults(time, levels):
+    """Irregular clk_fs half periods after the reset release, runs of them counted once."""
+    threshold = levels["vdd"] / 2
+    if levels["vdd"].max() < VDD_FLOOR:
+        raise ClockError(f"the supply never reaches {VDD_FLOOR} V")
+
+    resets, reset_rising = crossings(time, levels["rst_n"], threshold)
+    if not reset_rising.any():
+        raise ClockError("rst_n is never released")
+    release = resets[np.argmax(reset_rising)]
+    if np.any(resets > release):
+        raise ClockError(f"rst_n changes again at {resets[resets > release][0]:.9g} s "
+                         f"after its release at {release:.9g} s")
+
+    changes, _ = crossings(time, levels["range"], threshold)
+    range_b = levels["range"] > threshold
+
+    def range_at(moment):
+        return bool(range_b[max(np.searchsorted(time, moment, side="right") - 1, 0)])
+
+    def allowed(moment):
+        nominal = {HALF_PERIOD[range_at(moment)]}
+        for change in changes[(changes < moment) & (changes >= moment - SETTLE)]:
+            nominal.add(HALF_PERIOD[range_at(change - 1e-12)])
+        return nominal
+
+    edges, rising = crossings(time, levels["clk_fs"], threshold)
+    keep = edges > release
+    edges, rising = edges[keep], rising[keep]
+    if edges.size == 0:
+        return 1, [f"clk_fs never toggles after the release at {release:.9g} s"]
+
+    # half periods, the last one open at the end of the run
+    faults, notes, in_fault, period_nominal = 0, [], False, None
+    starts = np.append(edges, time[-1])
+    for k, start in enumerate(edges):
+        length = starts[k + 1] - start
+        last = k == edges.size - 1
+        if rising[k] or period_nominal is None:
+            choices = allowed(start)
+            period_nominal = min(choices, key=lambda nominal: abs(length - nominal))
+        error = (length - period_nominal) / period_nominal
+        off = error > TOLERANCE if last else abs(error) > TOLERANCE
+        if off and not in_fault:
+            faults += 1
+            notes.append(f"{'high' if rising[k] else 'low'} half period of {length * 1e6:.4g} us "
+                         f"at {start:.9g} s, nominal {period_nominal * 1e6:.4g} us")
+        in_fault = off
+    return faults, notes
+
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m belowband.clocks",
+        description="Count the clk_fs half periods after the reset release that miss "
+                    "the range's nominal by more than 1 %, a run of them as one fault, "
+                    "and print 'clock_faults = N'. The file holds the vectors "
+                    + ", ".join(VECTORS) + " written by wrdata, in that order. A relative "
+                    "--file is looked up in $SIGNOFF_DIR when that is set.")
+    parser.add_argument("--file", required=True, help="waveform file from wrdata")
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    path = Path(args.file)
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    try:
+        time, levels = read_levels(path)
+        faults, notes = count_faults(time, levels)
+    except ClockError as error:
+        print(f"belowband.clocks: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"belowband.clocks: {note}", file=sys.stderr)
+    print(f"clock_faults = {faults}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

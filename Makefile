@@ -1,28 +1,49 @@
 # Belowband build and checks
 PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all capacitors prescaler test signoff check typical clean
+.PHONY: all capacitors prescaler layout layout_png test signoff check typical clean
 
-all: capacitors prescaler
+all: capacitors prescaler layout
 
 capacitors: cells/capacitors.spice
 
 cells/capacitors.spice spec/capacitors.csv &: spec/filter.toml belowband/design.py
 	$(PYTHON) -m belowband.design spec/filter.toml --out cells/capacitors.spice --table spec/capacitors.csv
 
-prescaler: build/prescaler.spice
+prescaler: build/prescaler.vvp
 
 build/prescaler.v: rtl/prescaler.sv scripts/synth_prescaler.ys
 	mkdir -p build
 	yosys -q -s scripts/synth_prescaler.ys
 
-build/prescaler.spice: build/prescaler.v scripts/prescaler_spice.py
-	$(PYTHON) scripts/prescaler_spice.py build/prescaler.v build/prescaler.spice
+# gate-level prescaler for the whole-filter runs (d_cosim)
+# Yosys writes no timescale, and the ivlng shim needs one on the top module.
+# The 1 ps flop delay only orders the flops; the bridges carry the real edges.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+build/prescaler.vvp: build/prescaler.v
+	printf '`timescale 1ns / 1ps\n' | cat - build/prescaler.v > build/prescaler_cosim.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.001' -s prescaler -o $@ \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/prescaler_cosim.v
+
+# high-Q biquad layout, drawn by Magic, and its picture for the documents
+MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: build/layout/biquad_highq.gds
+
+build/layout/biquad_highq.gds: layout/biquad_highq.tcl cells/capacitors.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/biquad_highq.tcl
+
+layout_png: doc/biquad_highq_layout.png
+
+doc/biquad_highq_layout.png: build/layout/biquad_highq.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/biquad_highq.gds $@
 
 test:
 	$(PYTHON) -m pytest -q
@@ -44,6 +65,25 @@ check: test signoff
 typical: all
 	$(SIGNOFF) sim signoff/belowband.toml tone_1k --corner typical
 	$(SIGNOFF) sim signoff/belowband.toml tone_10k --corner typical
+
+# block benches and tone_1k at the crossings, outside CI
+# Mismatch rows are left out (--samples 0): they belong to the typical corner.
+CROSSINGS := slow_hot_low,fast_hot_low,slow_rc_low,fast_rc_high
+CROSSING_JOBS ?= 2
+
+# The tone_1k step runs even when a block row is missed, so one run gives
+# every figure. The target still fails at the end.
+.PHONY: crossings
+crossings: all
+	@failed=0; \
+	for step in blocks tone_1k; do \
+	  if [ $$step = blocks ]; then benches="ota_dc switch clocks loop"; else benches=tone_1k; fi; \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) sim crossings/crossings.toml $$benches --corner $(CROSSINGS) \
+	    --samples 0 -j $(CROSSING_JOBS) --out build/crossings/$$step || failed=1; \
+	  echo "== crossings $$step: wall time $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

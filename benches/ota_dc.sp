@@ -1,4 +1,5 @@
 * OTA DC bench: gain, headroom, swing and supply current
+.include ../cells/ota.spice
 
 * supplies and bias
 vbench vb 0 {vdd}
@@ -37,24 +38,24 @@ xchi outhi 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 .control
 set num_threads=1
 save all
-save @m.xlo.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xlo.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xlo.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xhi.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xhi.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xhi.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-save @m.xmid.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmid.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xlo.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xlo.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xlo.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xhi.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xhi.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xhi.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmid.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xmid.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 op
 
 * headroom, worst of the low and high common mode
-let tail_lo = v(xlo.tail) - @m.xlo.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tail_hi = v(xhi.tail) - @m.xhi.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_lo = v(xlo.xcore.tail) - @m.xlo.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tail_hi = v(xhi.xcore.tail) - @m.xhi.xcore.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let tail_margin_mv = 1000*min(tail_lo, tail_hi)
-let p1_lo = v(xlo.nd) - v(xlo.tail) - @m.xlo.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let p2_lo = v(xlo.n1) - v(xlo.tail) - @m.xlo.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let p1_hi = v(xhi.nd) - v(xhi.tail) - @m.xhi.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let p2_hi = v(xhi.n1) - v(xhi.tail) - @m.xhi.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let p1_lo = v(xlo.nd) - v(xlo.xcore.tail) - @m.xlo.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let p2_lo = v(xlo.n1) - v(xlo.xcore.tail) - @m.xlo.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let p1_hi = v(xhi.nd) - v(xhi.xcore.tail) - @m.xhi.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let p2_hi = v(xhi.n1) - v(xhi.xcore.tail) - @m.xhi.xcore.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let pair_margin_mv = 1000*min(min(p1_lo, p2_lo), min(p1_hi, p2_hi))
 
 * Second stage: the sink leaves saturation below its vdsat, the driver above vdd minus its vdsat.
-let swing_low_v = @m.xmid.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let swing_high_v = v(vdda) - abs(@m.xmid.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let swing_low_v = @m.xmid.xcore.xm7.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let swing_high_v = v(vdda) - abs(@m.xmid.xcore.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let offset_mv = 1000*(v(outmid) - v(inpmid))
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "pair_margin_mv = $&pair_margin_mv"

@@ -55,12 +55,17 @@ xc6 top vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 vdd vdd 0 {vdd}
 
 * nominal devices, then +3 sigma thresholds
+* The shift stands in for mismatch at the corners. In a mismatch sample
+* (MC_MM_SWITCH = 1) the kit draws every device's threshold itself, so the
+* shift is off there and the last three cells are nominal ones with draws of
+* their own.
+.param threshold_shift={1-MC_MM_SWITCH}
 xl1 t1 vdd 0 settle level=0.41 shift=0
 xl2 t2 vdd 0 settle level=0.81 shift=0
 xl3 t3 vdd 0 settle level=1.21 shift=0
-xl4 t4 vdd 0 settle level=0.41 shift=1
-xl5 t5 vdd 0 settle level=0.81 shift=1
-xl6 t6 vdd 0 settle level=1.21 shift=1
+xl4 t4 vdd 0 settle level=0.41 shift={threshold_shift}
+xl5 t5 vdd 0 settle level=0.81 shift={threshold_shift}
+xl6 t6 vdd 0 settle level=1.21 shift={threshold_shift}
 
 .tran 0.5n 2u
 
@@ -80,7 +85,7 @@ while i < 6
   let tau[i] = (t_e2 - t_e1) * 1e9
   let i = i + 1
 end
-* order: 0.41, 0.81, 1.21 V nominal, then the same with +3 sigma
+* order: 0.41, 0.81, 1.21 V nominal, then the same with +3 sigma (or drawn)
 let i = 0
 while i < 6
   let value = tau[i]

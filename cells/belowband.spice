@@ -1,7 +1,8 @@
 * Belowband top level
 .include section1.spice
 .include biquad_lowq.spice
-.include biquad_highq.spice
+* biquad_highq is a listed cell of the sign-off configuration, drawn: signoff
+* supplies its extracted netlist (or with --schematic cells/biquad_highq.spice).
 
 .subckt belowband vdd vss vin vout vref ibias clk range rst_n
 

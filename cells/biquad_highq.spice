@@ -4,7 +4,7 @@
 .subckt biquad_highq vin vout vref p1 p1b p2 p2b p1e p1eb p2e p2eb vbn vdd vss
 
 * b2a, charges in phase 1
-xa vref vga w vbn vdd vss ota
+xa vref vga w vbn vdd vss a_n1 a_nd ota_core
 xcaf vga w cap_b2a_cf
 xat1 ta vga p1e p1eb vdd vss tgate
 xat2 ta vref p2e p2eb vdd vss tgate
@@ -24,7 +24,7 @@ xaf2 bafb vref p2 p2b vdd vss tgate
 xcae vga vout cap_b2a_ce
 
 * b2b, charges in phase 2
-xb vref vgb vout vbn vdd vss ota
+xb vref vgb vout vbn vdd vss b_n1 b_nd ota_core
 xcbf vgb vout cap_b2b_cf
 xbt1 tb vgb p2e p2eb vdd vss tgate
 xbt2 tb vref p1e p1eb vdd vss tgate
@@ -36,11 +36,4 @@ xbw2 bbw vref p2 p2b vdd vss tgate
 
 * b2b feed-in, unswitched
 xcbff vgb vin cap_b2b_cff
-
-* wire estimates
-cwga vga vss 20f
-cwgb vgb vss 20f
-cwta ta vss 20f
-cwtb tb vss 15f
-cww w vss 30f
 .ends biquad_highq

@@ -1,5 +1,6 @@
 * Low-Q Fleischer-Laker biquad, F-type damping around the output integrator
 .include capacitors.spice
+.include ota.spice
 
 .subckt biquad_lowq vin vout vref p1 p1b p2 p2b p1e p1eb p2e p2eb vbn vdd vss
 

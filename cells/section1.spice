@@ -1,5 +1,6 @@
 * First-order section: s1a drives the output, s1b holds the last input sample
 .include capacitors.spice
+.include ota.spice
 
 .subckt section1 vin vout vref p1 p1b p2 p2b p1e p1eb p2e p2eb vbn vdd vss
 

@@ -219,10 +219,25 @@ def _same(first, second):
     return abs(first - second) <= 1e-9 * max(abs(first), abs(second))
 
 
+def drift_name(figure):
+    """Name of a figure's drift: gain_db gives gain_drift_db."""
+    stem, _, unit = figure.rpartition("_")
+    return f"{stem}_drift_{unit}"
+
+
 def measure(path, freq, start, stop, figures, tone_column=None, out_column=2,
-            ref=None, fs=None):
-    """Compute the named figures from one waveform file; returns name -> value."""
+            ref=None, fs=None, drift=()):
+    """Compute the named figures from one waveform file; returns name -> value.
+
+    Each figure named in drift is also taken over the window of the same length
+    just before start, and its drift (this window less that one) is returned
+    under drift_name(figure).
+    """
     figures = list(figures)
+    drift = list(drift)
+    outside = [name for name in drift if name not in figures]
+    if outside:
+        raise MeasureError(f"drift asked for {', '.join(outside)}, which is not among the figures")
     unknown = [name for name in figures if name not in FIGURES]
     if unknown or not figures:
         raise MeasureError(
@@ -256,37 +271,46 @@ def measure(path, freq, start, stop, figures, tone_column=None, out_column=2,
         return next(known for known in frequencies if _same(frequency, known))
 
     wave = read_waveform(path)
-    out = fit(*wave.vector(out_column), frequencies, start, stop, wave.path)
-    tone = None
-    if needs_tone:
-        tone = fit(*wave.vector(tone_column), frequencies, start, stop, wave.path)
 
-    def gain(frequency):
-        source = tone.amplitude(pick(frequency))
-        if not source >= TONE_FLOOR:
-            raise MeasureError(
-                f"tone amplitude at {frequency:g} Hz is {source:.3g} V, "
-                f"below {TONE_FLOOR:g} V, so there is no tone to compare", wave.path)
-        with np.errstate(divide="ignore"):
-            return float(20 * np.log10(out.amplitude(pick(frequency)) / source))
+    def take(start, stop, figures):
+        out = fit(*wave.vector(out_column), frequencies, start, stop, wave.path)
+        tone = None
+        if needs_tone:
+            tone = fit(*wave.vector(tone_column), frequencies, start, stop, wave.path)
 
-    results = {}
-    for name in figures:
-        if name == "gain_db":
-            value = gain(freq)
-        elif name == "atten_db":
-            value = 0.0 - gain(freq)
-        elif name == "ref_gain_db":
-            value = gain(ref)
-        elif name == "thd_db":
-            distortion = math.sqrt(sum(out.amplitude(pick(h)) ** 2 for h in harmonics))
-            with np.errstate(divide="ignore", invalid="ignore"):
-                value = float(20 * np.log10(distortion / np.float64(out.amplitude(freq))))
-        else:
-            value = 1e3 * out.amplitude(pick(fs))
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite ({value})", wave.path)
-        results[name] = value
+        def gain(frequency):
+            source = tone.amplitude(pick(frequency))
+            if not source >= TONE_FLOOR:
+                raise MeasureError(
+                    f"tone amplitude at {frequency:g} Hz is {source:.3g} V, "
+                    f"below {TONE_FLOOR:g} V, so there is no tone to compare", wave.path)
+            with np.errstate(divide="ignore"):
+                return float(20 * np.log10(out.amplitude(pick(frequency)) / source))
+
+        results = {}
+        for name in figures:
+            if name == "gain_db":
+                value = gain(freq)
+            elif name == "atten_db":
+                value = 0.0 - gain(freq)
+            elif name == "ref_gain_db":
+                value = gain(ref)
+            elif name == "thd_db":
+                distortion = math.sqrt(sum(out.amplitude(pick(h)) ** 2 for h in harmonics))
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    value = float(20 * np.log10(distortion / np.float64(out.amplitude(freq))))
+            else:
+                value = 1e3 * out.amplitude(pick(fs))
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not finite ({value})", wave.path)
+            results[name] = value
+        return results
+
+    results = take(start, stop, figures)
+    if drift:
+        earlier = take(2 * start - stop, start, drift)
+        for name in drift:
+            results[drift_name(name)] = results[name] - earlier[name]
     return results
 
 
@@ -311,6 +335,9 @@ def _parser():
                              "of every fitted frequency")
     parser.add_argument("--figures", required=True,
                         help="comma-separated list of " + ", ".join(FIGURES))
+    parser.add_argument("--drift", default="",
+                        help="comma-separated figures also taken over the equal window "
+                             "just before --start; each prints its change as NAME_drift_UNIT")
     return parser
 
 
@@ -320,10 +347,11 @@ def main(argv=None):
     if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
     figures = [name.strip() for name in args.figures.split(",") if name.strip()]
+    drift = [name.strip() for name in args.drift.split(",") if name.strip()]
     try:
         results = measure(path, args.freq, args.start, args.stop, figures,
                           tone_column=args.tone_column, out_column=args.out_column,
-                          ref=args.ref, fs=args.fs)
+                          ref=args.ref, fs=args.fs, drift=drift)
     except MeasureError as error:
         message = str(error)
         if str(path) not in message:

@@ -5,18 +5,22 @@
 vsup vdd 0 pwl(0 0 20u {vdd})
 btone tone 0 v = vdd/2 + amp*ramp(time, tone_start, tone_ramp)*sin(2*pi*freq*(time - tone_start))
 
-.tran 0.5u 3m
-.save v(tone) v(vout) v(vdd) i(vsup)
+.tran 0.5u 4m
+.save v(tone) v(vout) v(vdd) i(vsup) v(xdut.clk_fs) v(rst_n) v(range)
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 in a deck with XSPICE devices. We keep the
+* default of 7 that the analog runs were judged with.
+set xtrtol=7
 set numdgt=12
 run
 wrdata vout.txt v(tone) v(vout)
+wrdata clocks.txt v(xdut.clk_fs) v(rst_n) v(range) v(vdd)
 
 * supply power over the fit window, bias current included
-meas tran supply_a avg i(vsup) from=2m to=3m > /dev/null
-meas tran supply_v avg v(vdd) from=2m to=3m > /dev/null
+meas tran supply_a avg i(vsup) from=3m to=4m > /dev/null
+meas tran supply_v avg v(vdd) from=3m to=4m > /dev/null
 let power_uw = -1e6*supply_a*supply_v
 echo "power_uw = $&power_uw"
 .endc

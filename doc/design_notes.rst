@@ -81,8 +81,8 @@ Gear integration looked like a cure at typical, but in the first whole
 sign-off run with it (23:35 on 2026-12-23) clk_fs stalled for up to 460 us at
 a time at fast_hot in range B, and ``tone_b_5k`` read 13.3 dB of attenuation
 and -1.23 dB of reference gain. The same run read -35.8 dB of THD at
-slow_cold. That miss came back unchanged with the fix below and is the open
-row described at the end of these notes, not a clock fault. Short runs of 1.2 to 1.5 ms
+slow_cold. That miss came back unchanged with the fix below, and it was a
+clock fault too (see "Dropped clock phases at slow_cold"). Short runs of 1.2 to 1.5 ms
 showed that the outcome flipped with the method and even with 5 fF of wire
 capacitance on the prescaler's nets, so the fault is in how the steps land on
 the clock edges, not in the circuit.
@@ -92,7 +92,8 @@ Fix: the fixture keeps trapezoidal integration and adds a bench-only PWL source
 1.5, 2 and 3 ns after every master clock edge. ngspice then takes short steps
 while the flip-flops switch and long ones in between. The same 1.2 ms runs
 that glitched without it (slow_cold, range A) and stalled (fast_hot, range B)
-ran clean with it, at about 25 % more time points.
+ran clean with it, at about 25 % more time points. This fix was not enough,
+as the last notes show, and the marker is gone.
 
 Reset cutting a phase
 ---------------------
@@ -106,10 +107,14 @@ stops clk_fs low at the next half-period boundary, so every phase the clock
 generator sees is whole. The shortest phase is now 9.94 us (``clocks``,
 slow_cold), with range and rst_n toggled mid-phase in both ranges.
 
-This leaves one point open for the logic work. Because count, range_active and
-clk_fs have no reset, a gate-level simulation of the synthesised netlist with
-the kit's Verilog models keeps clk_fs unknown for the whole run. The RTL
-simulation clears them within two clocks, and so does the transistor run.
+Because count, range_active and clk_fs had no reset, a gate-level simulation
+of the synthesised netlist with the kit's Verilog models kept clk_fs unknown
+for the whole run. The whole-filter runs now use that gate-level netlist (see
+below), so this had to go. The divider is now loaded to a known state once
+the synchronised reset has held it for two clocks, which is after clk_fs has
+stopped low, so the load cuts no phase short. A gate-level Icarus run with
+reset released 3.75 clocks after start shows no unknown on clk_fs after the
+release. The self-checking logic bench that keeps this check is not built yet.
 
 Clock generator margins at fast_hot
 -----------------------------------
@@ -147,17 +152,66 @@ periods at 50 kHz, so one fs period costs about 4.5 CPU seconds with the step
 marker and a 0.5 us maximum step. The second clean-clone run, on commit
 4ce8673, took 1278 s for ``signoff run`` and 1326 s for all of ``.ci/run``.
 
-Open at slow_cold: the output stops holding
--------------------------------------------
+Dropped clock phases at slow_cold
+---------------------------------
 
-``tone_1k`` at slow_cold reads -34.0 dB of THD and 8.3 mV at fs in the CI run,
-while the 1 kHz gain is met. A 0.7 ms rerun at slow_cold with the supply ramp
-shows clk_fs, p1 and p2 regular. In phase 1 the held outputs take a kick when
-the next section's input capacitors connect, and they mostly return within
-0.6 us. The same measure was not taken at typical. At full amplitude, though, some phase-1 intervals end
-with vout up to 12 mV and n2 up to 8 mV away from where they started, so the
-output is no longer a clean staircase. The stopband runs (``tone_10k`` and
-``tone_b_5k``) are clean at slow_cold, but most of their input lies in the
-stopband, so their internal nodes carry little signal. The cause is not found
-yet. The row stays in ``signoff/pending`` with its figure, and the corner work
-takes it up.
+``tone_1k`` at slow_cold read -34.0 dB of THD and 8.3 mV at fs in the CI run of
+ac92423. An earlier version of this note said that the clocks stayed regular
+in a 0.7 ms rerun. That was wrong. A 3 ms rerun on commit 28711ae with the
+inner nodes saved shows clk_fs holding one level for 20 us instead of 10 us at
+0.125, 0.415, 1.105, 2.035 and 2.505 ms, so p1 and p2 lost a phase each time,
+and the first of these inside the fit window is the THD and the fs component.
+The prescaler and clock generator alone dropped phases at similar times with
+the fixture's 0.5 us steps, and none with a 10 ns maximum step, at 4.6 times
+the CPU time. With an ideal clock in place of the prescaler the same run gave
+-73.5 dB. The circuit is sound and the fault is again ngspice's integration
+across the kit flip-flops' internal edges, which the step marker only made
+rarer.
+
+Fix: the whole-filter runs no longer simulate the prescaler on transistors.
+The synthesised netlist runs on the kit's functional Verilog models in Icarus
+through d_cosim (``benches/prescaler_cosim.inc``). Bridges at clk, rst_n,
+range and clk_fs are the one place where a model meets the transistors. The
+output bridge has the edges of the kit's dfxtp_1, which drives clk_fs, taken
+from its ss_n40C_1v60 Liberty (slower than slow_cold) at 29 fF, and these are
+used at every corner. The clock generator is still on transistors. The master
+clock is typed out edge by edge (``benches/master_clock.inc``, written by
+``benches/make_clock.py``), because ngspice stepped over some edges of a
+repeated source between its breakpoints. Every whole-circuit bench prints
+clock_faults, the number of clk_fs half periods after the reset release that
+miss the range's nominal by more than 1 % (``belowband/clocks.py``), and a
+project row holds it at 0 at every corner.
+
+In the same run set, ``tone_1k`` at slow_cold reads -68.7 dB of THD and
+0.10 mV at fs, with no clock fault. A 3 ms run at slow_cold took 1 min 40 s,
+where the transistor prescaler took 4 min 46 s.
+
+The clocks bench kept the transistor prescaler at first. In one of its three
+mismatch samples at typical, range B read 50 kHz (a rerun of that sample read
+12.5 kHz), while the nominal run read 25 kHz. That is the same integration
+fault, so the clocks bench now uses the gate-level prescaler as well, and it
+runs in 48 s instead of 2 min 54 s.
+
+Start-up transient in the fit windows
+-------------------------------------
+
+``tone_b_5k`` at typical, run to 6 ms on commit 28711ae, read 49.7, 63.2 and
+60.0 dB of attenuation and -0.275, -0.099 and -0.125 dB of reference gain in
+the windows 3 to 4, 4 to 5 and 5 to 6 ms. The ideal sampled response with hold
+droop gives 60.7 dB and -0.120 dB. The range B window of 3 to 4 ms was still
+inside the start-up transient of the high-Q section, whose time constant is
+about 0.54 ms in range B. That run also started from an operating point that
+ngspice reached only through its transient fallback.
+
+Fix: every whole-circuit run now starts from the same defined state, with
+the supply ramped from 0 V over 20 us and reset released at 62.5 us, so no
+node starts from an unconverged operating point. The windows moved late enough
+for the transient to decay well below what each figure resolves, and each tone
+bench prints its main figures from two consecutive 1 ms windows. Project rows
+bound the difference to 0.02 dB for a gain and 1 dB for an attenuation. A
+range B run to 8 ms at typical with the extracted high-Q biquad read, from
+the window of 2 to 3 ms on, 53.6, 62.5, 60.07, 60.29, 60.33 and 60.31 dB of
+attenuation, and the range A run to 5 ms read 55.7, 60.02, 59.89, 59.89 dB
+from 1 to 2 ms on. The windows are therefore 3 to 4 ms in range A (run of
+4 ms) and 5 to 6 ms in range B (run of 6 ms). Against the earlier windows
+this costs 1 ms of simulated time in range A and 2 ms in range B.

@@ -387,3 +387,68 @@ def test_dead_output_is_not_a_figure(tmp_path):
 
     with pytest.raises(MeasureError, match="not finite"):
         measure(path, 1e3, 0, 2e-3, ["gain_db"], tone_column=1, out_column=2)
+
+
+# Drift between two consecutive windows
+
+
+def stepped_file(tmp_path, first, second, boundary=2e-3, stop=3e-3):
+    """1 kHz output of amplitude first up to boundary and second after it, from a 0.4 V tone."""
+    time = jittered_time(stop, 1 / FS / 400)
+    source = tone(0.4, 1e3)(time)
+    output = np.where(time < boundary, first, second) * np.cos(2 * np.pi * 1e3 * time)
+    return write_wrdata(tmp_path / "stepped.txt", time, source, output)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_drift_between_windows_in_both_orders(tmp_path, first, second):
+    path = stepped_file(tmp_path, first, second)
+
+    figures = measure(path, 1e3, 2e-3, 3e-3, ["gain_db", "atten_db"],
+                      tone_column=1, out_column=2, drift=["gain_db", "atten_db"])
+
+    # The step is interpolated across one time point, so allow 1 mdB.
+    change = 20 * math.log10(second / first)
+    assert abs(figures["gain_db"] - 20 * math.log10(second / 0.4)) < 1e-3
+    assert abs(figures["gain_drift_db"] - change) < 1e-3
+    assert abs(figures["atten_drift_db"] + change) < 1e-3
+
+
+def test_drift_of_a_steady_tone_is_zero(tmp_path):
+    path = stepped_file(tmp_path, 0.25, 0.25)
+
+    figures = measure(path, 1e3, 2e-3, 3e-3, ["gain_db"], tone_column=1, out_column=2,
+                      drift=["gain_db"])
+
+    assert abs(figures["gain_drift_db"]) < 1e-6
+
+
+def test_drift_window_before_the_data_is_refused(tmp_path):
+    path = stepped_file(tmp_path, 0.2, 0.3)
+
+    with pytest.raises(MeasureError, match="outside the data"):
+        measure(path, 1e3, 0.5e-3, 1.5e-3, ["gain_db"], tone_column=1, out_column=2,
+                drift=["gain_db"])
+
+
+def test_drift_of_a_figure_not_taken_is_refused(tmp_path):
+    path = stepped_file(tmp_path, 0.2, 0.3)
+
+    with pytest.raises(MeasureError, match="not among the figures"):
+        measure(path, 1e3, 2e-3, 3e-3, ["gain_db"], tone_column=1, out_column=2,
+                drift=["thd_db"])
+
+
+def test_command_prints_drift(tmp_path):
+    path = stepped_file(tmp_path, 0.2, 0.4)
+
+    result = subprocess.run(
+        [sys.executable, "-m", "belowband.measure", "--file", str(path), "--tone-column", "1",
+         "--out-column", "2", "--freq", "1000", "--start", "2e-3", "--stop", "3e-3",
+         "--figures", "gain_db", "--drift", "gain_db"],
+        capture_output=True, text=True, cwd=ROOT)
+
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(lines) == ["gain_db", "gain_drift_db"]
+    assert abs(float(lines["gain_drift_db"]) - 6.0206) < 1e-3

@@ -161,5 +161,61 @@ Cases of the second review
        faulty layout would pass CI.
      - A configuration of kind analog for biquad_highq, with DRC, LVS and the
        benches on the extracted netlist, run by CI.
-     - Not built yet: it comes with the layout and stands in
-       ``signoff/pending``.
+     - ``signoff/biquad_highq.toml`` (kind analog): DRC in the kit's KLayout
+       deck and Magic's rules, LVS, C-only extraction, the pole bench at every
+       corner and the planted layout fault ``layout_mirror_row``, caught by
+       LVS. CI runs it.
+
+Cases from the review of the first landing
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - ``tone_1k`` at slow_cold read -34.0 dB of THD and 8.3 mV at fs. In a
+       3 ms rerun on 28711ae, clk_fs held one level for 20 us at five places,
+       so p1 and p2 each lost a phase. ngspice's steps crossed the internal
+       edges of the kit's flip-flops on transistors. An ideal clock gave
+       -73.5 dB.
+     - The prescaler runs as its synthesised netlist on the kit's functional
+       Verilog models in Icarus (d_cosim), with bridges that carry the edges
+       of the kit's dfxtp_1 from its slow Liberty. The clocks bench uses the
+       same netlist. Every whole-circuit bench prints clock_faults.
+     - Rows clock_faults_1k, clock_faults_10k and clock_faults_b_5k (0 at
+       every corner) and thd_1k: -73.5, -68.7 and -74.6 dB at typical,
+       slow_cold and fast_hot in a ``signoff sim`` run set of the three tone
+       benches on the tree of 0f39e62, extracted high-Q biquad.
+       ``tests/test_clocks.py`` checks the count on a regular clock, a
+       dropped edge, a doubled edge and bad files.
+   * - V2
+     - high
+     - ``tone_b_5k`` read its figures from the start-up transient: -0.275,
+       -0.099 and -0.125 dB of reference gain and 49.7, 63.2 and 60.0 dB of
+       attenuation in the windows 3 to 4, 4 to 5 and 5 to 6 ms (typical,
+       28711ae), against -0.12 dB and 60.7 dB ideal.
+     - Fit windows at 3 to 4 ms in range A and 5 to 6 ms in range B. Each tone
+       bench prints its main figures over the millisecond before its window
+       too, as a drift.
+     - Rows settled_gain_1k, settled_ref_10k, settled_ref_b_5k (0.02 dB) and
+       settled_atten_10k, settled_atten_b_5k (1 dB) at every corner. In the
+       same run set the largest drifts were 0.004 dB of reference gain and
+       0.92 dB of attenuation (``tone_b_5k``, fast_hot), and function_b read
+       -0.128 to -0.130 dB.
+   * - V3
+     - medium
+     - ``tone_10k`` and ``tone_b_5k`` started from an operating point that
+       ngspice reached only through its transient fallback, so nodes could
+       start floating or unsettled.
+     - Every whole-circuit bench ramps the supply from 0 V over 20 us and
+       releases reset at 62.5 us. The later windows cost 1 ms of simulated
+       time in range A and 2 ms in range B.
+     - The three tone benches at every corner. ``doc/design_notes.rst`` gives
+       the window study (range B to 8 ms, range A to 5 ms, typical).

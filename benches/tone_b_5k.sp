@@ -5,7 +5,7 @@
 vsup vdd 0 pwl(0 0 20u {vdd})
 btone tone 0 v = vdd/2 + ramp(time, tone_start, tone_ramp)*(amp*sin(2*pi*freq*(time - tone_start)) + amp_ref*sin(2*pi*freq_ref*(time - tone_start)))
 
-.tran 0.5u 6m
+.tran 0.5u 7m
 .save v(tone) v(vout) v(xdut.clk_fs) v(rst_n) v(range) v(vdd)
 
 .control

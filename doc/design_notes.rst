@@ -212,6 +212,12 @@ bound the difference to 0.02 dB for a gain and 1 dB for an attenuation. A
 range B run to 8 ms at typical with the extracted high-Q biquad read, from
 the window of 2 to 3 ms on, 53.6, 62.5, 60.07, 60.29, 60.33 and 60.31 dB of
 attenuation, and the range A run to 5 ms read 55.7, 60.02, 59.89, 59.89 dB
-from 1 to 2 ms on. The windows are therefore 3 to 4 ms in range A (run of
-4 ms) and 5 to 6 ms in range B (run of 6 ms). Against the earlier windows
-this costs 1 ms of simulated time in range A and 2 ms in range B.
+from 1 to 2 ms on. The windows were first set to 3 to 4 ms in range A (run of
+4 ms) and 5 to 6 ms in range B (run of 6 ms). In the run set of all three
+tone benches at all three corners on the tree of 0f39e62, range B at fast_hot
+still read 59.28 dB in the window of 4 to 5 ms and 60.20 dB in the window of 5 to
+6 ms, a drift of 0.92 dB against the 1 dB row, and slow_cold drifted 0.66 dB.
+The transient decays by about 0.16 in each millisecond of range B, so the
+range B run was lengthened to 7 ms with its window at 6 to 7 ms. Range A
+drifted 0.49 dB at most (fast_hot) and keeps its window. Against the earlier
+windows this costs 1 ms of simulated time in range A and 3 ms in range B.

@@ -201,14 +201,15 @@ Cases from the review of the first landing
        -0.099 and -0.125 dB of reference gain and 49.7, 63.2 and 60.0 dB of
        attenuation in the windows 3 to 4, 4 to 5 and 5 to 6 ms (typical,
        28711ae), against -0.12 dB and 60.7 dB ideal.
-     - Fit windows at 3 to 4 ms in range A and 5 to 6 ms in range B. Each tone
+     - Fit windows at 3 to 4 ms in range A and 6 to 7 ms in range B. Each tone
        bench prints its main figures over the millisecond before its window
        too, as a drift.
      - Rows settled_gain_1k, settled_ref_10k, settled_ref_b_5k (0.02 dB) and
        settled_atten_10k, settled_atten_b_5k (1 dB) at every corner. In the
-       same run set the largest drifts were 0.004 dB of reference gain and
-       0.92 dB of attenuation (``tone_b_5k``, fast_hot), and function_b read
-       -0.128 to -0.130 dB.
+       same run set, with range B still at 5 to 6 ms, the largest drifts were
+       0.004 dB of reference gain and 0.92 dB of attenuation (``tone_b_5k``,
+       fast_hot), which moved the range B window one millisecond later.
+       function_b read -0.128 to -0.130 dB.
    * - V3
      - medium
      - ``tone_10k`` and ``tone_b_5k`` started from an operating point that
@@ -216,6 +217,6 @@ Cases from the review of the first landing
        start floating or unsettled.
      - Every whole-circuit bench ramps the supply from 0 V over 20 us and
        releases reset at 62.5 us. The later windows cost 1 ms of simulated
-       time in range A and 2 ms in range B.
+       time in range A and 3 ms in range B.
      - The three tone benches at every corner. ``doc/design_notes.rst`` gives
        the window study (range B to 8 ms, range A to 5 ms, typical).

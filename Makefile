@@ -48,6 +48,13 @@ doc/biquad_highq_layout.png: build/layout/biquad_highq.gds scripts/layout_png.py
 test:
 	$(PYTHON) -m pytest -q
 
+# the prescaler's logic bench and its flow through OpenROAD, on their own
+.PHONY: logic flow
+logic:
+	$(PYTHON) benches/logic.py --out build/logic
+flow:
+	$(PYTHON) benches/flow.py --out build/flow
+
 # every configuration, whole, with its wall time
 signoff: all
 	@for config in $(CONFIGS); do \

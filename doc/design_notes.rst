@@ -114,7 +114,9 @@ below), so this had to go. The divider is now loaded to a known state once
 the synchronised reset has held it for two clocks, which is after clk_fs has
 stopped low, so the load cuts no phase short. A gate-level Icarus run with
 reset released 3.75 clocks after start shows no unknown on clk_fs after the
-release. The self-checking logic bench that keeps this check is not built yet.
+release. The logic bench (``benches/logic.py``) now keeps this check on the
+RTL and on the gate-level netlist: reset must be held for at least three
+rising clk edges, and from 100 ns after the third one clk_fs must be 0 or 1.
 
 Clock generator margins at fast_hot
 -----------------------------------

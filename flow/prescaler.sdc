@@ -1,0 +1,28 @@
+# prescaler constraints, 100 kHz master clock
+create_clock -name clk -period 10000 [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# pins
+# The clock source at the pin must have edges of 1.5 ns or less.
+set_input_transition 1.5 [all_inputs]
+set_load 0.029 [get_ports clk_fs]
+
+# asynchronous inputs
+# range and rst_n change at any time and reach only the two-flop
+# synchronisers (rst_n also their asynchronous clears), so they get a bound
+# on their delay and no hold check. The input delay only clocks the ports,
+# because the bound replaces the setup check.
+set_input_delay 0 -clock clk [get_ports {range rst_n}]
+set_max_delay 5 -ignore_clock_latency -from [get_ports {range rst_n}]
+set_false_path -hold -from [get_ports {range rst_n}]
+
+# clk_fs into the clock generator
+set_output_delay -max 2000 -clock clk [get_ports clk_fs]
+set_output_delay -min 0 -clock clk [get_ports clk_fs]
+
+# on-chip variation
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -net_delay 1.05

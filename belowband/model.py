@@ -1,0 +1,526 @@
+"""Behavioural model of the filter: the charge balance of each phase, with the capacitors as simulated."""
+
+import dataclasses
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from belowband import design
+
+BOLTZMANN = design.BOLTZMANN
+ROOT = Path(__file__).resolve().parent.parent
+SECTIONS = ("section1", "biquad_lowq", "biquad_highq")
+OUTPUT = "b2b"
+
+# Clock nets of the sections, with the phase in which a switch on them is closed.
+# A tgate takes its clock and complement, an extracted one its nfet and pfet gates.
+CLOCKS = {"p1": 1, "p1b": 1, "p1e": 1, "p1eb": 1, "p2": 2, "p2b": 2, "p2e": 2, "p2eb": 2}
+GROUNDS = {"0", "vss", "vdd", "vref", "vbn", "ibias", *CLOCKS}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Each phase lasts half a period less this, the clock budget's dead time at slow_cold.
+DEAD_TIME = 1e-6
+
+
+class ModelError(Exception):
+    pass
+
+
+# Block figures
+
+@dataclasses.dataclass
+class Blocks:
+    """Figures of the blocks at one corner, from their own simulations."""
+    temp_c: float
+    mim_ca: float                   # F/um2
+    mim_dw: float                   # um added to each side
+    gain_db: float = math.inf
+    unity_hz: float = math.inf
+    input_f: float = 0.0            # OTA input capacitance
+    switch_tau_s: float = 0.0       # two tgates in series into SWITCH_LOAD
+    injected_c: float = 0.0         # charge into an island each period from its two early switches
+    noise_hz: np.ndarray = None     # OTA input noise density (V2/Hz) against frequency
+    noise_v2: np.ndarray = None
+
+    SWITCH_LOAD = 3e-12
+
+    def check(self):
+        figures = {"temp_c": self.temp_c, "mim_ca": self.mim_ca, "mim_dw": self.mim_dw,
+                   "gain_db": self.gain_db, "unity_hz": self.unity_hz, "input_f": self.input_f,
+                   "switch_tau_s": self.switch_tau_s, "injected_c": self.injected_c}
+        for name, value in figures.items():
+            if not isinstance(value, (int, float)) or math.isnan(value):
+                raise ModelError(f"block figure {name} is missing or not a number ({value!r})")
+        for name in ("mim_ca", "gain_db", "unity_hz"):
+            if not figures[name] > 0:
+                raise ModelError(f"block figure {name} must be positive, not {figures[name]}")
+        for name in ("input_f", "switch_tau_s"):
+            if not 0 <= figures[name] < math.inf:
+                raise ModelError(f"block figure {name} must be finite and not negative, not {figures[name]}")
+        if not math.isfinite(self.injected_c):
+            raise ModelError("block figure injected_c is not finite")
+        if (self.noise_hz is None) != (self.noise_v2 is None):
+            raise ModelError("OTA noise needs both its frequencies and its densities")
+        if self.noise_hz is not None:
+            frequency, density = np.asarray(self.noise_hz, float), np.asarray(self.noise_v2, float)
+            if frequency.shape != density.shape or frequency.size < 2:
+                raise ModelError("OTA noise spectrum is empty or its columns differ in length")
+            if not (np.all(np.isfinite(density)) and np.all(density >= 0) and np.all(np.diff(frequency) > 0)):
+                raise ModelError("OTA noise spectrum is not finite, is negative or is not in rising frequency")
+        return self
+
+    @property
+    def gain(self):
+        return 10 ** (self.gain_db / 20)
+
+    def mim(self, width, length):
+        return self.mim_ca * (width + self.mim_dw) * (length + self.mim_dw)
+
+    def white_noise(self):
+        """Input noise floor (V2/Hz): the smallest density between 10 kHz and a third of the unity frequency."""
+        band = (self.noise_hz >= 10e3) & (self.noise_hz <= self.unity_hz / 3)
+        if not band.any():
+            raise ModelError("OTA noise spectrum does not reach from 10 kHz to a third of the unity frequency")
+        return float(self.noise_v2[band].min())
+
+
+def ideal_blocks(spec, temp_c=None):
+    """Ideal OTAs and switches, with the capacitor tool's unit capacitor."""
+    return Blocks(temp_c=spec["temp_c"] if temp_c is None else temp_c,
+                  mim_ca=spec["area_ff_per_um2"] * 1e-15, mim_dw=spec["edge_um"]).check()
+
+
+# Circuit: capacitor plates, switches and OTAs on named nets
+
+@dataclasses.dataclass
+class Circuit:
+    otas: dict          # name -> (phase, island net, output net)
+    plates: list        # (net, net, farads)
+    switches: list      # (net, net, phase closed)
+    source: str = "vin"
+    switched: dict = dataclasses.field(default_factory=dict)    # OTA -> farads of its switched capacitors
+
+
+def circuit_from_network(network, unit_farads):
+    """Circuit of the capacitor tool's network, every capacitor on switches of its own."""
+    otas = {ota.name: (ota.phase, f"{ota.name}.vg", f"{ota.name}.out") for ota in network.otas}
+    plates, switches = [], []
+    switched = dict.fromkeys(otas, 0.0)
+
+    def net(name):
+        return "vin" if name == "vin" else otas[name][2]
+
+    for cap in network.caps:
+        own, island, output = otas[cap.ota]
+        value = cap.value * unit_farads
+        if cap.kind == "feedback":
+            plates.append((island, output, value))
+        elif cap.kind == "unswitched":
+            plates.append((island, net(cap.source), value))
+        else:
+            top, bottom = f"{cap.ota}.{cap.name}.top", f"{cap.ota}.{cap.name}.bottom"
+            other = 3 - own
+            fed = own if cap.kind == "direct" else other
+            plates.append((top, bottom, value))
+            switches += [(top, island, own), (top, "vref", other),
+                         (bottom, net(cap.source), fed), (bottom, "vref", 3 - fed)]
+            switched[cap.ota] += value
+    return Circuit(otas, plates, switches, switched=switched)
+
+
+# Netlists
+
+def read_subckts(text):
+    """Subcircuits of a SPICE text: name -> (ports, element lines as token lists)."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip():
+            lines.append(line.strip())
+    found, current = {}, None
+    for line in lines:
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            current = tokens[1]
+            found[current] = ([token for token in tokens[2:] if "=" not in token], [])
+        elif tokens[0] == ".ends":
+            current = None
+        elif current is not None and not tokens[0].startswith("."):
+            found[current][1].append(tokens)
+    return found
+
+
+def split_instance(tokens):
+    """Nodes, subcircuit and parameters of an X line."""
+    params = {}
+    positional = []
+    for token in tokens[1:]:
+        if "=" in token:
+            key, value = token.split("=", 1)
+            params[key] = value
+        else:
+            positional.append(token)
+    return positional[:-1], positional[-1], params
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?[a-z]*", text)
+    if not match:
+        raise ModelError(f"cannot read the value {text!r}")
+    value = float(match.group(1))
+    return value * (1e6 if match.group(2) == "meg" else scale.get(match.group(2), 1.0))
+
+
+def capacitor_subckts(text, blocks):
+    """Farads of each cap_* subcircuit of the capacitor netlist."""
+    values = {}
+    for name, (_, elements) in read_subckts(text).items():
+        if not name.startswith("cap_"):
+            continue
+        total = 0.0
+        for tokens in elements:
+            _, model, params = split_instance(tokens)
+            if model != MIM:
+                raise ModelError(f"{name}: {tokens[0]} is not a {MIM}")
+            total += blocks.mim(number(params["w"]), number(params["l"])) * number(params.get("m", "1"))
+        values[name] = total
+    return values
+
+
+def section_elements(elements, capacitors, blocks):
+    """Plates and switches of one section's elements, and the capacitor instances by name."""
+    plates, switches, named = [], [], {}
+    for tokens in elements:
+        kind = tokens[0][0]
+        if kind == "c":
+            plates.append((tokens[1], tokens[2], number(tokens[3])))
+            continue
+        if kind != "x":
+            continue
+        nodes, model, params = split_instance(tokens)
+        if model.startswith("cap_"):
+            if model not in capacitors:
+                raise ModelError(f"capacitor {model} is not in the capacitor netlist")
+            plates.append((nodes[0], nodes[1], capacitors[model]))
+            named[model] = (nodes[0], nodes[1])
+        elif model == MIM:
+            plates.append((nodes[0], nodes[1], blocks.mim(number(params["w"]), number(params["l"]))
+                           * number(params.get("m", params.get("mult", "1")))))
+        elif model == "tgate":
+            if nodes[2] not in CLOCKS:
+                raise ModelError(f"tgate {tokens[0]} has no clock of the sections ({nodes[2]})")
+            switches.append((nodes[0], nodes[1], CLOCKS[nodes[2]]))
+        elif "fet" in model and nodes[1] in CLOCKS:
+            switches.append((nodes[0], nodes[2], CLOCKS[nodes[1]]))
+    return plates, switches, named
+
+
+def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
+    """Circuit of the filter as simulated: the sections' netlists, the capacitor netlist and the top level.
+
+    The drawn high-Q biquad comes from the simulated netlist (extracted by signoff) when that holds it.
+    Its capacitors are told apart by their nets, which the schematic names: LVS has matched the two.
+    """
+    cells = root / "cells"
+    capacitors = capacitor_subckts((cells / "capacitors.spice").read_text(), blocks)
+    simulated = read_subckts(Path(netlist).read_text()) if netlist else {}
+    _, top = read_subckts((cells / "belowband.spice").read_text())["belowband"]
+
+    otas, plates, switches = {}, [], []
+    switched = {ota.name: 0.0 for ota in network.otas}
+    phase = {ota.name: ota.phase for ota in network.otas}
+    for instance in top:
+        nodes, model, _ = split_instance(instance)
+        if model not in SECTIONS:
+            continue
+        schematic = read_subckts((cells / f"{model}.spice").read_text())[model]
+        ports, elements = simulated.get(model, schematic)
+        if len(ports) != len(nodes):
+            raise ModelError(f"{model}: {len(ports)} ports, {len(nodes)} nodes at {instance[0]}")
+        outside = dict(zip(ports, nodes))
+
+        def net(name, prefix=instance[0]):
+            return outside.get(name, name if name in GROUNDS else f"{prefix}.{name}")
+
+        _, _, named = section_elements(schematic[1], capacitors, blocks)
+        own_plates, own_switches, _ = section_elements(elements, capacitors, blocks)
+        plates += [(net(a), net(b), value) for a, b, value in own_plates]
+        switches += [(net(a), net(b), closed) for a, b, closed in own_switches]
+        for cap in network.caps:
+            key = design.subcircuit_name(cap)
+            if key not in named:
+                continue
+            top_net, bottom_net = named[key]
+            if cap.kind == "feedback":
+                otas[cap.ota] = (phase[cap.ota], net(top_net), net(bottom_net))
+            if cap.switched:
+                switched[cap.ota] += sum(value for a, b, value in own_plates if {a, b} == {top_net, bottom_net})
+
+    for tokens in top:
+        if tokens[0][0] == "c":
+            plates.append((tokens[1], tokens[2], number(tokens[3])))
+    if missing := [ota.name for ota in network.otas if ota.name not in otas]:
+        raise ModelError(f"no feedback capacitor found for {', '.join(missing)}")
+    return Circuit(otas, plates, switches, source="vin", switched=switched)
+
+
+# Charge balance
+
+class Model:
+    """The filter's charge equations at one corner.
+
+    Unknowns are each OTA's output o and island voltage g at the end of each phase. For every island
+    and phase, the charge on the island's plates at the end of the phase equals what the same plates
+    held at the end of the phase before, plus any injected charge. Each OTA adds one equation that
+    ties g to o through its gain and the settling left at the end of the phase.
+    """
+
+    def __init__(self, circuit, blocks, fs, output=OUTPUT):
+        self.circuit, self.blocks, self.fs, self.output_ota = circuit, blocks.check(), fs, output
+        self.names = list(circuit.otas)
+        self.index = {name: i for i, name in enumerate(self.names)}
+        self.island = {otas[1]: name for name, otas in circuit.otas.items()}
+        self.output = {otas[2]: name for name, otas in circuit.otas.items()}
+        if circuit.source in self.island or circuit.source in self.output:
+            raise ModelError("the input net is also an OTA net")
+        self.role = {phase: self._roles(phase) for phase in (1, 2)}
+        self.plates = self._merged()
+        self.settle = {(name, phase): self._settling(name, phase) for name in self.names for phase in (1, 2)}
+
+    # unknowns: o then g, phase 1 then 2, for each OTA
+    def column(self, quantity, name, phase):
+        return 4 * self.index[name] + 2 * (quantity == "g") + phase - 1
+
+    def _roles(self, phase):
+        """What each net is tied to at the end of a phase: ('g', OTA), ('o', OTA), ('vin',) or None."""
+        fixed = {net: ("g", name) for net, name in self.island.items()}
+        fixed |= {net: ("o", name) for net, name in self.output.items()}
+        fixed[self.circuit.source] = ("vin",)
+        closed = {}
+        for a, b, on in self.circuit.switches:
+            if on == phase:
+                closed.setdefault(a, []).append(b)
+                closed.setdefault(b, []).append(a)
+        switched = {net for a, b, _ in self.circuit.switches for net in (a, b)}
+        roles = {}
+        for start in {net for a, b, _ in self.circuit.plates for net in (a, b)}:
+            if start in fixed or start in GROUNDS or start not in switched:
+                roles[start] = fixed.get(start)
+                continue
+            seen, queue, found = {start}, [start], []
+            while queue:
+                for other in closed.get(queue.pop(), []):
+                    if other in fixed or other in GROUNDS:
+                        found.append(fixed.get(other))
+                    elif other not in seen:
+                        seen.add(other)
+                        queue.append(other)
+            if not found:
+                raise ModelError(f"net {start} floats at the end of phase {phase}")
+            if len(set(found)) > 1:
+                raise ModelError(f"net {start} ties {found} together in phase {phase}")
+            roles[start] = found[0]
+        return roles
+
+    def _merged(self):
+        """Plates that touch an island in some phase, summed by net pair."""
+        def on_island(net):
+            return any((self.role[phase].get(net) or (None,))[0] == "g" for phase in (1, 2))
+
+        merged = {}
+        for a, b, value in self.circuit.plates:
+            if a != b and (on_island(a) or on_island(b)):
+                key = tuple(sorted((a, b)))
+                merged[key] = merged.get(key, 0.0) + value
+        for name, (_, island, _) in self.circuit.otas.items():
+            key = (island, f"{name} input")
+            merged[key] = merged.get(key, 0.0) + self.blocks.input_f
+        return [(a, b, value) for (a, b), value in merged.items()]
+
+    def members(self, name, phase):
+        return {net for net, role in self.role[phase].items() if role == ("g", name)}
+
+    def feedback_factor(self, name, phase):
+        """Capacitance from the island to its own output over all the island's capacitance."""
+        members = self.members(name, phase)
+        total = output = 0.0
+        for a, b, value in self.plates:
+            if (a in members) == (b in members):
+                continue
+            total += value
+            other = b if a in members else a
+            if self.role[phase].get(other) == ("o", name):
+                output += value
+        return output / total, total
+
+    def _settling(self, name, phase):
+        """Error fraction left at the end of a phase: OTA loop and, in the OTA's own phase, its switches."""
+        if math.isinf(self.blocks.unity_hz) and self.blocks.switch_tau_s == 0:
+            return 0.0
+        beta, _ = self.feedback_factor(name, phase)
+        tau = 1 / (2 * math.pi * self.blocks.unity_hz * beta)
+        if phase == self.circuit.otas[name][0]:
+            tau += self.blocks.switch_tau_s * self.circuit.switched.get(name, 0.0) / Blocks.SWITCH_LOAD
+        return math.exp(-(0.5 / self.fs - DEAD_TIME) / tau)
+
+    def equations(self, frequency):
+        """Matrix of the charge and OTA equations, and the input's column, at one frequency."""
+        size = 4 * len(self.names)
+        back = np.exp(-2j * math.pi * frequency / self.fs)
+        half = np.exp(-1j * math.pi * frequency / self.fs)
+        matrix = np.zeros((size, size), complex)
+        source = np.zeros(size, complex)
+
+        def voltage(row, net, phase, weight):
+            # phase 0 is phase 2 of the period before
+            factor = back if phase == 0 else 1.0
+            phase = phase or 2
+            role = self.role[phase].get(net)
+            if role is None:
+                return
+            if role[0] == "vin":
+                # vin runs on between the two phase ends: it is sampled half a period before phase 2 ends
+                source[row] -= weight * factor * (half if phase == 1 else 1.0)
+            else:
+                matrix[row, self.column(*role, phase)] += weight * factor
+
+        # charge balance of each island
+        for name in self.names:
+            for phase in (1, 2):
+                row = self.column("o", name, phase)
+                members = self.members(name, phase)
+                for a, b, value in self.plates:
+                    for near, far in ((a, b), (b, a)):
+                        if near not in members:
+                            continue
+                        voltage(row, near, phase, value)
+                        voltage(row, far, phase, -value)
+                        voltage(row, near, phase - 1, -value)
+                        voltage(row, far, phase - 1, value)
+
+        # each OTA: g = -o/A once settled, with the unsettled part of the step from the phase before
+        inverse_gain = 1 / self.blocks.gain
+        for name in self.names:
+            for phase in (1, 2):
+                row = self.column("g", name, phase)
+                error = self.settle[(name, phase)]
+                beta, _ = self.feedback_factor(name, phase)
+                before = (self.column("o", name, phase - 1 or 2), back if phase == 1 else 1.0)
+                matrix[row, self.column("g", name, phase)] += 1
+                matrix[row, self.column("o", name, phase)] += inverse_gain / (1 - error) + beta * error / (1 - error)
+                matrix[row, before[0]] += before[1] * (-error * inverse_gain / (1 - error) - beta * error / (1 - error))
+        return matrix, source
+
+    def solve(self, frequencies, drive="vin"):
+        """Output of the output OTA at the end of phase 2, per unit drive.
+
+        drive is "vin", ("charge", OTA) for a unit charge into an island in its own phase,
+        ("noise", OTA) for a unit voltage in series with an OTA's input through both phases, or
+        ("noise", OTA, phase) for one that acts in one phase only.
+        """
+        result = np.zeros(len(np.atleast_1d(frequencies)), complex)
+        for position, frequency in enumerate(np.atleast_1d(frequencies)):
+            matrix, source = self.equations(frequency)
+            rhs = np.zeros_like(source)
+            if drive == "vin":
+                rhs = source
+            elif drive[0] == "charge":
+                rhs[self.column("o", drive[1], self.circuit.otas[drive[1]][0])] = 1.0
+            elif drive[0] == "noise":
+                half = np.exp(-1j * math.pi * frequency / self.fs)
+                for phase in drive[2:] or (1, 2):
+                    rhs[self.column("g", drive[1], phase)] = half if (phase == 1 and len(drive) == 2) else 1.0
+            result[position] = np.linalg.solve(matrix, rhs)[self.column("o", self.output_ota, 2)]
+        return result
+
+    # Figures
+
+    def sampled(self, frequencies):
+        return self.solve(frequencies)
+
+    def held(self, frequencies):
+        """Response to the held output: the sampled one with the zero-order hold's droop."""
+        frequencies = np.asarray(frequencies, float)
+        return self.sampled(frequencies) * np.sinc(frequencies / self.fs)
+
+    def ripple_db(self, edge, points=1001):
+        gain = 20 * np.log10(np.abs(self.sampled(np.linspace(0.0, edge, points))))
+        return float(gain.max() - gain.min())
+
+    def offset(self):
+        """DC shift of the output from the charge the early switches inject into every island."""
+        return float(sum(self.blocks.injected_c * self.solve([0.0], ("charge", name))[0].real for name in self.names))
+
+    def ktc_density(self, frequencies):
+        """One-sided density (V2/Hz) of the sampled output from kT/C of every switched capacitor.
+
+        Each switched capacitor leaves kT·C of charge variance at the end of both phases, white over
+        0 to fs/2, as the capacitor tool counts it.
+        """
+        kt = BOLTZMANN * (self.blocks.temp_c + 273.15)
+        total = np.zeros(len(frequencies))
+        for name in self.names:
+            transfer = np.abs(self.solve(frequencies, ("charge", name))) ** 2
+            total += 2 * kt * self.circuit.switched[name] * (2 / self.fs) * transfer
+        return total
+
+    def ota_density(self, frequencies):
+        """One-sided density (V2/Hz) of the sampled output from the OTAs' input noise.
+
+        The white part is sampled at the end of each phase after a closed-loop bandwidth of
+        beta·f_unity, so its variance there, S·(pi/2)·beta·f_unity, folds flat over 0 to fs/2. What
+        lies above the white floor in band (flicker) is taken as a slow input that both phases see.
+        This is an estimate: ngspice has no periodic noise analysis.
+        """
+        if self.blocks.noise_hz is None:
+            return np.zeros(len(frequencies))
+        white = self.blocks.white_noise()
+        excess = np.clip(np.interp(frequencies, self.blocks.noise_hz, self.blocks.noise_v2) - white, 0, None)
+        total = np.zeros(len(frequencies))
+        for name in self.names:
+            total += excess * np.abs(self.solve(frequencies, ("noise", name))) ** 2
+            for phase in (1, 2):
+                beta, _ = self.feedback_factor(name, phase)
+                sampled = white * math.pi / 2 * beta * self.blocks.unity_hz
+                total += sampled * (2 / self.fs) * np.abs(self.solve(frequencies, ("noise", name, phase))) ** 2
+        return total
+
+    def noise_rms(self, band, points=400, ota=True):
+        """Noise of the held output in a band (V rms): kT/C and, if asked, the OTAs."""
+        frequencies = np.linspace(*band, points)
+        density = self.ktc_density(frequencies)
+        if ota:
+            density = density + self.ota_density(frequencies)
+        density = density * np.sinc(frequencies / self.fs) ** 2
+        return math.sqrt(np.trapezoid(density, frequencies))
+
+    def held_waveform(self, tones, start, stop, step=0.5e-6, tone_start=0.0):
+        """The held output and its source over a span, for tones of (amplitude, frequency) in steady state.
+
+        The tones are sines from tone_start, as the benches drive them. The output steps at the start of
+        each phase 2, from n/fs on, and holds for a period. The steps' place within the period sets the
+        phase of the fitted output, not its size.
+        """
+        time = np.arange(start, stop + step / 2, step)
+        tone = np.zeros_like(time)
+        steps = np.arange(math.floor(start * self.fs) - 1, math.ceil(stop * self.fs) + 1) / self.fs
+        held = np.zeros_like(steps)
+        for amplitude, frequency in tones:
+            phasor = -1j * amplitude * np.exp(-2j * math.pi * frequency * tone_start)
+            tone += amplitude * np.sin(2 * math.pi * frequency * (time - tone_start))
+            gain = self.sampled([frequency])[0]
+            # the phasors are referred to the end of phase 2, half a period after the step
+            held += np.real(gain * phasor * np.exp(2j * math.pi * frequency * (steps + 0.5 / self.fs)))
+        level = held[np.searchsorted(steps, time, side="right") - 1]
+        return time, tone, level
+
+
+def build(spec, blocks, netlist=None, root=ROOT):
+    """Model of the built filter with capacitors from the netlists and the blocks' figures."""
+    network = design.design(spec).built
+    return Model(circuit_from_netlists(network, blocks, netlist, root), blocks, spec["fs_hz"])

@@ -55,13 +55,14 @@ logic:
 flow:
 	$(PYTHON) benches/flow.py --out build/flow
 
-# every configuration, whole, with its wall time
+# every configuration, whole, with its wall time; a failed one fails the target at the end
 signoff: all
-	@for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
 	  echo "== $$config: signoff wall time $$(( $$(date +%s) - start )) s"; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # the tests, the sign-off and what is still open
 check: test signoff

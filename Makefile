@@ -93,5 +93,50 @@ crossings: all
 	done; \
 	exit $$failed
 
+# recorded runs outside CI: convergence, full scale, aliasing and the sweep
+# Every step runs even when another fails, so one run gives every figure.
+RECORDED_JOBS ?= 3
+RECORDED_STEPS := convergence full_scale alias sweep
+RECORDED_convergence := tone_1k tone_10k tone_b_5k tone_1k_tight tone_10k_tight tone_b_5k_tight --corner typical
+RECORDED_full_scale := full_5k --corner slow_cold
+RECORDED_alias := alias_a alias_b --corner typical
+RECORDED_sweep := sweep_a1 sweep_a2 sweep_a3 sweep_a4 sweep_b1 sweep_b2 sweep_b3 sweep_b4 sweep_model --corner typical
+
+.PHONY: recorded recorded_decks recorded_report $(addprefix recorded_,$(RECORDED_STEPS))
+recorded: all recorded_decks
+	@failed=0; \
+	for step in $(RECORDED_STEPS); do $(MAKE) --no-print-directory recorded_$$step || failed=1; done; \
+	$(MAKE) --no-print-directory recorded_report || failed=1; \
+	exit $$failed
+
+recorded_decks:
+	$(PYTHON) recorded/make_decks.py --check
+
+# Each step notes its command, start, commit and changed folders in build/recorded/STEP.info,
+# and the changes themselves in STEP.status and STEP.diff.
+$(addprefix recorded_,$(RECORDED_STEPS)): recorded_%: recorded_decks
+	@mkdir -p build/recorded
+	@command="$(SIGNOFF) sim recorded/recorded.toml $(RECORDED_$*) --samples 0 -j $(RECORDED_JOBS) --out build/recorded/$*"; \
+	changed=$$(git status --porcelain -- cells benches signoff rtl belowband | cut -c4- | cut -d/ -f1 | sort -u | tr '\n' ' '); \
+	{ echo "command: $$command"; echo "start: $$(date -u '+%Y-%m-%d %H:%M:%S') UTC"; \
+	  echo "commit: $$(git log -1 --format=%h)"; echo "changed: $$changed"; } > build/recorded/$*.info; \
+	git status --porcelain -- cells benches signoff rtl belowband > build/recorded/$*.status; \
+	git diff -- cells benches signoff rtl belowband > build/recorded/$*.diff; \
+	echo "== $$command"; start=$$(date +%s); status=0; \
+	$$command > build/recorded/$*.log 2>&1 || status=$$?; \
+	{ echo "wall_s: $$(( $$(date +%s) - start ))"; echo "status: $$status"; } >> build/recorded/$*.info; \
+	echo "== recorded $*: exit $$status, wall time $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+recorded_report:
+	$(PYTHON) scripts/recorded_report.py build/recorded --csv doc/sweep.csv
+
+# the datasheet's curves from the model at typical and doc/sweep.csv
+CURVES := response passband noise
+.PHONY: curves
+curves: all
+	$(SIGNOFF) sim recorded/recorded.toml curves --corner typical --out build/curves
+	for curve in $(CURVES); do cp build/curves/spec/curves/typical/$$curve.png doc/$$curve.png; done
+
 clean:
 	rm -rf build

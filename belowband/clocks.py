@@ -1,11 +1,11 @@
 """Sample clock check of a whole-filter run, run as a bench post script."""
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from belowband.measure import run_file
 
 # nominal clk_fs half period by range pin level
 HALF_PERIOD = {False: 10e-6, True: 20e-6}
@@ -150,9 +150,7 @@ def _parser():
 
 def main(argv=None):
     args = _parser().parse_args(argv)
-    path = Path(args.file)
-    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    path = run_file(args.file)
     try:
         time, levels = read_levels(path)
         faults, notes = count_faults(time, levels)

@@ -341,11 +341,17 @@ def _parser():
     return parser
 
 
-def main(argv=None):
-    args = _parser().parse_args(argv)
-    path = Path(args.file)
+def run_file(name):
+    """A bench's file: a relative name lies in the run folder ($SIGNOFF_DIR) when there is one."""
+    path = Path(name)
     if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
+    return path
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    path = run_file(args.file)
     figures = [name.strip() for name in args.figures.split(",") if name.strip()]
     drift = [name.strip() for name in args.drift.split(",") if name.strip()]
     try:

@@ -70,24 +70,25 @@ its own tap ring from the generator. The native nulling device and the
 Sign-off figures
 ----------------
 
-``signoff run signoff/biquad_highq.toml`` on this layout passes DRC (the
-kit's KLayout deck and Magic's full rules), LVS (96 devices and 14 ports)
-and the planted layout fault (``tests/faults/layout_mirror_row.patch``,
-caught by LVS). The block is 113,700 um² with 4.57 pF of extracted wiring
+In the CI run of commit 5f2a5a2 (``.ci/run`` on a clean clone, started at
+05:52 UTC on 2026-12-24), ``signoff run signoff/biquad_highq.toml`` passed DRC
+(the kit's KLayout deck and Magic's full rules), LVS (96 devices and 14
+ports) and the planted layout fault (``tests/faults/layout_mirror_row.patch``,
+caught by LVS). The block is 113,685 um² with 4.57 pF of extracted wiring
 capacitance.
 
 The pole bench (``benches/pole.py``) simulates the extracted block and its
 schematic side by side at each corner, with the transistor clock generator
 and bias cell, a 1 kΩ source and 5 pF on vout. It fits two tones (1 kHz and
 5.5 kHz) over 1.5 to 3.5 ms and turns the phase difference at 5.5 kHz into a
-pole shift with the phase slope of the designed section.
+pole shift with the phase slope of the designed section. The same CI run gave:
 
 =========  ==============  ===============  ==========  ===============
 corner     pole, extracted pole, schematic  pole error  gain delta, 1 kHz
 =========  ==============  ===============  ==========  ===============
-typical    5540.7 Hz       5541.1 Hz        0.008 %     -0.0002 dB
-slow_cold  5539.0 Hz       5537.2 Hz        0.032 %     +0.012 dB
-fast_hot   5538.5 Hz       5541.1 Hz        0.047 %     -0.002 dB
+typical    5540.9 Hz       5541.1 Hz        0.003 %     -0.001 dB
+slow_cold  5539.2 Hz       5537.2 Hz        0.036 %     +0.007 dB
+fast_hot   5538.5 Hz       5541.1 Hz        0.048 %     -0.002 dB
 =========  ==============  ===============  ==========  ===============
 
 Most of the extracted wiring capacitance lies across the capacitors

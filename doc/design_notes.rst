@@ -145,7 +145,8 @@ transient of the high-Q section, which decays with a time constant of about
 ms the leftover ringing read as -58 dB at 5 kHz, so ``tone_1k`` gave -57.4 dB
 of THD at typical. Moving the window to 2 to 3 ms gave -70.0 dB, and the
 10 kHz run lost 6 to 12 dB of attenuation in the earlier window, so every
-tone run keeps its late window (2 to 3 ms in range A, 3 to 4 ms in range B).
+tone run kept a late window (2 to 3 ms in range A, 3 to 4 ms in range B),
+until the windows moved later again (see "Start-up transient in the fit windows").
 
 In the clean-clone CI run of commit ac92423, the twelve whole-circuit runs
 shared the machine's 8 cores and ``signoff run`` took 1246 s, with 1293 s for
@@ -153,6 +154,17 @@ all of ``.ci/run``. ``tone_1k`` at typical took 681 s for 3 ms, which is 150
 periods at 50 kHz, so one fs period costs about 4.5 CPU seconds with the step
 marker and a 0.5 us maximum step. The second clean-clone run, on commit
 4ce8673, took 1278 s for ``signoff run`` and 1326 s for all of ``.ci/run``.
+
+With the prescaler in Icarus, the later windows and the extracted high-Q
+biquad, the clean-clone CI run of commit 5f2a5a2 (started at 05:52 UTC on
+2026-12-24, empty HOME) took 10 min 54 s for all of ``.ci/run`` on 8 cores:
+490 s for ``signoff run signoff/belowband.toml`` and 101 s for
+``signoff/biquad_highq.toml``, after the tests and the build. Its tone runs
+took 188 to 212 s each for 4 ms in range A and 206 to 212 s for 7 ms in range
+B, read from the run folders' file times, which is about 1.0 s per fs period
+in range A and 1.2 s in range B. The agreement bench adds one whole-filter
+run of about 3.5 minutes at each corner, and the model, logic and flow
+benches take about 2 minutes of CPU time together.
 
 Dropped clock phases at slow_cold
 ---------------------------------
@@ -192,7 +204,11 @@ The clocks bench kept the transistor prescaler at first. In one of its three
 mismatch samples at typical, range B read 50 kHz (a rerun of that sample read
 12.5 kHz), while the nominal run read 25 kHz. That is the same integration
 fault, so the clocks bench now uses the gate-level prescaler as well, and it
-runs in 48 s instead of 2 min 54 s.
+runs in 48 s instead of 2 min 54 s. The first ``make crossings`` run, with
+the transistor prescaler still in the clocks bench, read range B at 11.1 kHz
+(fast_hot_low) and 33.3 kHz (slow_rc_low). There the count flip-flop missed
+one capture and switched twice at another edge, each where ngspice crossed
+the 1 ns clock edge in two 0.5 ns steps (doc/crossings.rst).
 
 Start-up transient in the fit windows
 -------------------------------------
@@ -223,3 +239,48 @@ The transient decays by about 0.16 in each millisecond of range B, so the
 range B run was lengthened to 7 ms with its window at 6 to 7 ms. Range A
 drifted 0.49 dB at most (fast_hot) and keeps its window. Against the earlier
 windows this costs 1 ms of simulated time in range A and 3 ms in range B.
+
+Wire estimates of the drawn OTAs
+--------------------------------
+
+LVS refuses ideal elements in a drawn block's schematic, so the OTA's three
+wire estimates (20 fF on n1 and on the output, 5 fF on nd) could not stay in
+the OTA that the high-Q biquad instantiates. Dropping them from the OTA would
+also have dropped them from the sections that are not drawn.
+
+Fix: the devices are ``ota_core`` (``cells/ota_core.spice``), which brings
+out n1 and nd, and ``ota`` (``cells/ota.spice``) is ota_core with the wire
+estimates. The high-Q biquad takes ota_core and gets its wiring from the
+extraction, and section1, the low-Q biquad and the block benches keep ``ota``.
+The OTA DC bench then probed inner nodes at their old paths and printed no
+figure, and its probes now go through the ota_core instance.
+
+Dynamic range below its stretch goal
+------------------------------------
+
+The model bench estimates 175 uV rms of output noise from 20 Hz to 5 kHz at
+typical and 209 uV at fast_hot, which gives 64.2 and 62.6 dB of dynamic
+range against the 66 dB stretch goal (CI run). kT/C alone is 90 uV at
+typical, inside its 100 uV budget. The rest is the OTAs. Their white floor of
+about 29 nV/√Hz is sampled after a closed-loop bandwidth near 1 MHz and folds
+into the band, and that is about 150 uV, well above the 100 uV that the
+budget gave them. Meeting 66 dB would need roughly half the OTA noise power,
+so about twice the input pair's transconductance at the same capacitors, and
+the supply power (350.6 uW of the 400 uW limit at typical) leaves little room
+for that. Nothing was changed. The figure is an estimate, because ngspice has
+no periodic noise analysis, and a stretch row gates nothing, so it cannot
+stand in ``signoff/pending`` either (signoff refuses a pending row that
+nothing fails). It is stated in the README and the datasheet.
+
+THD at tighter tolerances
+-------------------------
+
+At ten times tighter tolerances the 1 kHz THD at typical moved from -73.50 to
+-74.15 dB, against the 0.2 dB that the design review expects of a converged
+figure. The other five tone figures moved by 0.01 dB or less. The second
+harmonic is about 70 uV at the output, below what the default reltol
+resolves on a 0.9 V node (doc/recorded_runs.rst). Running tone_1k at the
+tight tolerances in CI would cost 3.8 times its CPU time, so the row keeps
+the default tolerances and the rerun is recorded. The item stays open in
+``signoff/pending``.
+

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second set of cases
-was raised later against the same plan. Each finding is listed with the case
+was raised later against the same plan. Cases V1 to V3 come from the review
+of the first landing. Each finding is listed with the case
 that fails, its severity, what the design does about it and the test or run
 that covers it. Where the covering run does not exist yet, the row says so,
 and the missing part stands in ``signoff/pending``.
@@ -33,8 +34,8 @@ Findings of the first review
        phase 2. The first section realises its zero at z = -1 with a second
        integrator (s1b) that keeps the previous input sample.
      - ``tests/test_measure.py`` (staircase plus 0.0148·vin(t) against its
-       formula) and ``tone_10k`` at every corner: 59.0, 61.2 and 59.5 dB at
-       typical, slow_cold and fast_hot in the schematic CI run of ac92423.
+       formula) and ``tone_10k`` at every corner: 59.89, 60.24 and 59.85 dB
+       at typical, slow_cold and fast_hot in the CI run of 5f2a5a2.
    * - R2
      - high
      - A dead filter passes the stopband rows, for example with clk_fs stopped
@@ -42,32 +43,45 @@ Findings of the first review
      - ``tone_10k`` and ``tone_b_5k`` carry a 1 kHz reference tone, judged by
        function_a and function_b.
      - function_a and function_b at every corner (range B reference gain
-       -0.275, -0.033 and -0.255 dB in the schematic CI run of ac92423). The planted
-       fault that stops clk_fs in range B belongs with the logic and is not
-       built yet (pending).
+       -0.128, -0.131 and -0.129 dB in the CI run of 5f2a5a2). The planted
+       fault ``logic_stop_range_b`` stops clk_fs in range B. It is caught by
+       the logic bench (logic_bench), which runs in seconds, rather than by
+       function_b, whose whole-filter runs a fault would repeat at every
+       corner.
    * - R3
      - high
      - No transistor row sees the high-Q section. Removing its zeros moves the
        1 kHz gain by only 0.08 dB.
      - The agreement bench compares the model with the transistors at 4 kHz
        and 10 kHz, and a 0.5 to 12 kHz sweep is recorded against the model.
-     - Not built yet: the model, the agreement bench, the sweep and the
-       planted fault that removes the high-Q feed-in capacitor (pending).
+     - The agreement bench at 10 kHz and 4 kHz (delta_db 0.84, 0.53 and
+       0.89 dB, 4 kHz within 0.006 dB, CI run of 5f2a5a2), the model reading
+       the extracted high-Q capacitors, and the recorded sweep
+       (``doc/recorded_runs.rst``: within 0.011 dB of the model in the
+       passband). The planted circuit fault swaps two capacitors of the low-Q
+       biquad instead, because a schematic-only change to the drawn high-Q
+       section does not reach the extracted runs. It moves the 1 kHz gain by
+       0.02 dB and is caught by ripple (1.23 dB).
    * - R4
      - high
      - Eighteen whole-circuit runs of 3.5 to 6 ms take about 100 CPU minutes,
        and tighter tolerances multiply that.
      - Few long runs, a smooth tone start, short fit windows, and the CPU time
        per fs period recorded to budget CI.
-     - The figures in ``doc/design_notes.rst``, from the first CI run.
+     - The CPU time per fs period and the wall time of every clean-clone CI
+       run, in ``doc/design_notes.rst``.
    * - R5
      - high
      - The -60 dB figures sit below ngspice's default tolerance, and the
        agreement row needs the 10 kHz notch placed to about 0.5 %.
      - Each tone figure is rerun at ten times tighter tolerances, and the model
        measures its held output through the same fit.
-     - Not run yet: the convergence reruns come with the corner work, the
-       model test with the model (pending).
+     - ``make recorded`` reran every tone figure at ten times tighter
+       tolerances at typical (``doc/recorded_runs.rst``). Five figures move
+       by 0.01 dB or less, and the 1 kHz THD moves 0.65 dB (-73.50 to
+       -74.15 dB), which stays open in ``signoff/pending``.
+       ``tests/test_model.py`` checks -60.15 dB sampled and -60.73 dB held at
+       10 kHz.
    * - R6
      - medium
      - An nfet_01v8 pair at slow_cold leaves 10 to 90 mV across the tail, and a
@@ -76,7 +90,7 @@ Findings of the first review
        vdd.
      - ``ota_dc`` at every corner (rows ota_tail_headroom and
        ota_pair_headroom, inputs at vref ± 0.15 V). The tail keeps 116 mV
-       above Vdsat at slow_cold in the schematic CI run of ac92423.
+       above Vdsat at slow_cold in the CI run of 5f2a5a2.
    * - R7
      - medium
      - Standard-threshold switches at vref are in subthreshold at slow_cold and
@@ -84,8 +98,9 @@ Findings of the first review
      - Low-threshold transmission gates, budgeted as two in series at +3 sigma
        threshold.
      - ``switch`` at every corner (row switch_settling, nominal and +3 sigma
-       threshold): 56.5 ns at slow_cold in the schematic CI run of ac92423. Mismatch
-       samples of the switch are not run yet.
+       threshold): 56.5 ns at slow_cold in the CI run of 5f2a5a2. Three
+       mismatch samples at typical, with the kit's own threshold draw
+       (switch_settling_mismatch), give 15.9 ns at worst.
    * - R8
      - medium
      - A 0.5 % shift of the high-Q pole costs 0.26 dB of ripple, and the MIM
@@ -95,20 +110,27 @@ Findings of the first review
        high-Q pole is budgeted at 0.2 %.
      - ``tests/test_design.py`` checks the perimeter-to-area ratio of every
        fractional cell. The extracted pole and the model's ripple come with the
-       layout and the model (pending).
+       layout and the model: the pole bench puts the extracted pole within
+       0.048 % of the schematic's at every corner, and the model's ripple
+       with the extracted capacitors is 0.113 to 0.118 dB (CI run of
+       5f2a5a2).
    * - R9
      - medium
      - The smallest capacitor set gives 186 uV of kT/C noise against a 100 uV
        budget.
      - About 165 units (83 pF), each OTA's group scaled by its noise share.
      - ``tests/test_design.py`` (noise budget met at 85 C). The model's dr_db
-       is not built yet (pending).
+       is 62.6 dB at fast_hot (model, an estimate), so the stretch goal of
+       66 dB is missed. The OTAs give about 150 uV of the 175 uV at
+       typical.
    * - R10
      - medium
      - Tones near fs alias into the passband.
      - None in the circuit, because the specification fixes the input. The
-       datasheet will state the alias response.
-     - The recorded run at fs - 1 kHz is not run yet.
+       datasheet states the alias response.
+     - ``make recorded``: -0.056 dB at 49 kHz in range A and -0.123 dB at
+       24 kHz in range B (``doc/recorded_runs.rst``), stated in the
+       datasheet with what the preamp must remove.
    * - R11
      - low
      - An asynchronous reset or a range change can cut a phase short.
@@ -116,21 +138,23 @@ Findings of the first review
        synchronised, a range change waits for the end of a period, and an
        asserted reset stops clk_fs only at a half-period boundary.
      - ``clocks`` at every corner (rows clock_phase and clock_nonoverlap):
-       shortest phase 9.94 us and nonoverlap 13.9 ns or more in the schematic CI run of
-       ac92423.
+       shortest phase 9.94 us and nonoverlap 15.2 ns or more in the CI run of
+       5f2a5a2. The logic bench checks every offset of a range change or
+       reset within a period on the RTL and the gate-level netlist.
    * - R12
      - low
      - The loop bench has no DC operating point with the clocks frozen.
      - A bench-only 1 GH inductor across each integrating capacitor.
      - ``loop`` prints each OTA's output bias (row loop_output_bias, within
-       10 mV of vref). The largest was 0.065 mV in the schematic CI run of ac92423.
+       10 mV of vref). The largest was 0.065 mV in the CI run of 5f2a5a2.
    * - R13
      - low
      - No bench prints the clock feedthrough.
      - ``tone_1k`` prints feedthrough_mv, the fs component of vout.
-     - ``tone_1k`` at every corner (printed, no limit): 0.059, 8.3 and
-       0.178 mV in the schematic CI run of ac92423. The slow_cold figure belongs to the
-       open thd_1k row.
+     - ``tone_1k`` at every corner (printed, no limit): 0.074, 0.102 and
+       0.157 mV at typical, slow_cold and fast_hot in the CI run of
+       5f2a5a2. The 8.3 mV that slow_cold read in the run of ac92423 was
+       the dropped clock phases of V1.
 
 Cases of the second review
 --------------------------

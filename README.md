@@ -26,34 +26,96 @@ held for a whole sample period.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit
-ac92423 (2026-12-24, `signoff run signoff/belowband.toml`, schematic with
-estimated wire loads). Each row names its bench, and each column its corner.
+Every figure in the tables below comes from one run: `.ci/run` on a clean
+clone of commit 5f2a5a2 (started at 05:52 UTC on 2026-12-24, empty HOME), which runs
+`signoff run` on both configurations. In the whole-filter runs the high-Q
+biquad is its extracted layout (capacitance only) and every other block is
+its schematic, with wire estimates on the blocks not yet drawn. The prescaler
+is its synthesised netlist on the kit's functional Verilog models in Icarus,
+bridged into the transistor clock generator. The block benches and the model's
+block runs use schematics. Both configurations ended SIGNOFF PASS
+(`signoff/belowband.toml` and `signoff/biquad_highq.toml`), and `.ci/run`
+took 10 min 54 s on 8 cores. `signoff/pending` still lists one open item
+outside the rows: the 1 kHz THD moves 0.65 dB when rerun at ten times tighter
+tolerances. The first-order section and the low-Q biquad are not drawn yet.
+
+### Specification rows
 
 | row | bench and figure | typical | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
-| gain_1k, function_typical | tone_1k gain_db | -0.069 dB | +0.024 dB | -0.071 dB | ±0.3 dB |
-| thd_1k | tone_1k thd_db, 0.8 Vpp | -71.3 dB | -34.0 dB (unmet) | -66.5 dB | -60 dB max |
-| power | tone_1k power_uw | 350.6 uW | 312.8 uW | 390.1 uW | 400 uW max at typical |
-| (recorded) | tone_1k feedthrough_mv | 0.059 mV | 8.32 mV | 0.178 mV | none |
-| atten_10k | tone_10k atten_db | 59.0 dB | 61.2 dB | 59.5 dB | 40 dB min |
-| function_a | tone_10k ref_gain_db | -0.062 dB | -0.075 dB | -0.068 dB | ±0.3 dB |
-| atten_b_5k | tone_b_5k atten_db, range B | 49.7 dB | 62.7 dB | 47.2 dB | 40 dB min |
-| function_b | tone_b_5k ref_gain_db, range B | -0.275 dB | -0.033 dB | -0.255 dB | ±0.3 dB |
+| gain_1k, function_typical | tone_1k gain_db | -0.072 dB | -0.073 dB | -0.073 dB | ±0.3 dB (function_typical at typical) |
+| thd_1k | tone_1k thd_db, 0.8 Vpp | -73.5 dB | -68.7 dB | -74.6 dB | -60 dB max |
+| power | tone_1k power_uw | 350.6 uW | (312.5 uW) | (390.5 uW) | 400 uW max, typical only |
+| atten_10k | tone_10k atten_db | 59.89 dB | 60.24 dB | 59.85 dB | 40 dB min |
+| function_a | tone_10k ref_gain_db | -0.070 dB | -0.070 dB | -0.071 dB | ±0.3 dB |
+| atten_10k_mismatch | tone_10k atten_db, 3 samples | 59.93 to 60.02 dB | | | 40 dB min |
+| function_a_mismatch | tone_10k ref_gain_db, 3 samples | -0.070 to -0.069 dB | | | ±0.3 dB |
+| atten_b_5k | tone_b_5k atten_db, range B | 60.33 dB | 60.49 dB | 60.35 dB | 40 dB min |
+| function_b | tone_b_5k ref_gain_db, range B | -0.128 dB | -0.131 dB | -0.129 dB | ±0.3 dB |
 | phase_margin | loop pm_deg, worst of 12 | 67.0° | 68.4° | 66.4° | 60° min |
+| ripple | model ripple_db | 0.116 dB | 0.113 dB | 0.118 dB | 0.25 dB max |
+| model_agreement | agreement delta_db, 10 kHz | 0.84 dB | 0.53 dB | 0.89 dB | 2 dB max |
+| dynamic_range (stretch) | model dr_db, estimate | 64.2 dB | 65.7 dB | 62.6 dB | 66 dB min, missed |
+| logic_bench, logic_reset | logic failures, unknowns | 0, 0 | | | 0 |
+| slack_setup | flow setup_slack_ns | 4.00 ns (ss_100C_1v60), 4.56 ns (ff_n40C_1v95) | | | 0 min |
+| slack_hold | flow hold_slack_ns | 0.62 ns (ss_100C_1v60), 0.15 ns (ff_n40C_1v95) | | | 0 min |
+| route_violations | flow violations | 0 | | | 0 |
+| function_highq | pole gain_delta_db, extracted less schematic | -0.001 dB | +0.007 dB | -0.002 dB | ±0.3 dB |
+| pole_extracted (stretch) | pole error_pct | 0.003 % | 0.036 % | 0.048 % | 2 % max |
 
-With three fixed-seed mismatch samples at typical, tone_10k gives 58.6 to
-59.7 dB of attenuation and -0.068 to -0.061 dB of reference gain. The block
-benches of the same run give an OTA gain of 78.6 dB or more (ota_dc), a tail
-margin of 116 mV at slow_cold (ota_dc), a switch time constant of 56.5 ns at
-slow_cold with +3 sigma thresholds (switch), and a shortest phase of 9.94 us
-with 13.9 ns of nonoverlap (clocks). The thd_1k row at slow_cold is open, and
-`signoff/pending` carries it with its figure. A second clean-clone run on
-commit 4ce8673, which adds that row to the pending list, gave the same figures
-and ended SIGNOFF OPEN, so Belowband is not signed off yet.
+The tone_1k power at slow_cold and fast_hot is printed but not judged,
+because the specification bounds power at the typical corner only. The
+dynamic range is a stretch row, so it gates nothing. It is an estimate,
+because ngspice has no periodic noise analysis: the model folds the OTAs'
+.noise density and adds kT/C. The OTAs give about 150 uV rms of the 175 uV
+at typical, above their 100 uV budget.
 
-Rows not met yet, and parts not built yet, are listed in `signoff/pending`,
-which CI prints at the end of every run.
+### Project rows
+
+| row | bench and figure | typical | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|
+| clock_faults_1k, _10k, _b_5k | clk_fs half periods off by more than 1 % | 0 | 0 | 0 | 0 |
+| settled_gain_1k | tone_1k gain_drift_db | 0.0003 dB | 0.0001 dB | 0.0010 dB | ±0.02 dB |
+| settled_ref_10k | tone_10k ref_gain_drift_db | 0.0011 dB | 0.0011 dB | 0.0042 dB | ±0.02 dB |
+| settled_atten_10k | tone_10k atten_drift_db | -0.13 dB | 0.05 dB | -0.49 dB | ±1 dB |
+| settled_ref_b_5k | tone_b_5k ref_gain_drift_db | 0.0004 dB | -0.0005 dB | 0.0017 dB | ±0.02 dB |
+| settled_atten_b_5k | tone_b_5k atten_drift_db | 0.04 dB | -0.22 dB | 0.16 dB | ±1 dB |
+| ota_dc_gain | ota_dc dc_gain_db | 79.6 dB | 78.8 dB | 78.6 dB | 70 dB min |
+| ota_tail_headroom | ota_dc tail_margin_mv | 228 mV | 116 mV | 343 mV | 100 mV min |
+| ota_pair_headroom | ota_dc pair_margin_mv | 637 mV | 423 mV | 859 mV | 100 mV min |
+| ota_swing_low, ota_swing_high | ota_dc swing_low_v, swing_high_v | 0.09, 1.69 V | 0.08, 1.53 V | 0.10, 1.85 V | 0.41 V max, 1.21 V min |
+| loop_output_bias | loop out_bias_mv | -0.02 mV | -0.06 mV | 0.03 mV | ±10 mV |
+| switch_settling | switch tau_ns, worst of 6 | 16.5 ns | 56.5 ns | 8.1 ns | 100 ns max |
+| switch_settling_mismatch | switch tau_ns, 3 samples | 15.9 ns worst | | | 100 ns max |
+| clock_phase | clocks min_phase_us | 9.967 us | 9.944 us | 9.978 us | 9.9 us min |
+| clock_nonoverlap | clocks nonoverlap_ns | 22.5 ns | 39.7 ns | 15.2 ns | 10 ns min |
+| clock_early_lead | clocks early_lead_ns | 8.4 ns | 14.1 ns | 5.5 ns | 3 ns min |
+| clock_nonoverlap_mismatch, clock_early_lead_mismatch | clocks, 3 samples | 22.2 ns, 8.1 ns worst | | | 10 ns, 3 ns min |
+| clock_rate_a, clock_rate_b | clocks fs_a_khz, fs_b_khz | 50, 25 kHz | 50, 25 kHz | 50, 25 kHz | ±0.1 %, ±0.2 % |
+
+The planted faults were caught: ota_nulling_gate (phase_margin),
+lowq_swapped_caps (ripple) and logic_stop_range_b (logic_bench) in
+`signoff/belowband.toml`, and layout_mirror_row (LVS) in
+`signoff/biquad_highq.toml`.
+
+Outside CI, `make crossings` runs the block benches and tone_1k at four
+crossings of process, supply, temperature and passives (doc/crossings.rst),
+and `make recorded` the convergence reruns, the full-scale 5 kHz tone, the
+alias tones and the transistor sweep (doc/recorded_runs.rst).
+
+### Layout
+
+The high-Q biquad is drawn by `layout/biquad_highq.tcl` in Magic
+(`make layout`), with both OTAs, the Miller capacitors, the ten transmission
+gates and one common-centroid array of capacitor units with a ring of dummy
+units. It passes DRC (the kit's KLayout deck and Magic's rules) and LVS, and
+takes 113,685 um² (4.57 pF of extracted wiring capacitance), from the same CI
+run. doc/biquad_highq_layout.rst describes it. The other sections are not
+drawn yet.
+
+![High-Q biquad layout](doc/biquad_highq_layout.png)
+
+The picture is made by `make layout_png` from the GDS that `make layout` builds.
 
 ## Ports
 
@@ -64,9 +126,9 @@ which CI prints at the end of every run.
 | vout | output | filtered signal around vref, held for a whole period, drives 5 pF |
 | vref | input | mid-rail reference, vdd/2 |
 | ibias | input | bias current, 10 uA sunk by the bias diode |
-| clk | input | 100 kHz master clock, rail to rail, edges of 1.5 ns or less |
+| clk | input | 100 kHz master clock, rail to rail, edges of 1 ns or less |
 | range | input | 0 selects range A (divide by 2), 1 selects range B (divide by 4) |
-| rst_n | input | active-low reset; clk_fs stops low at the next half-period boundary |
+| rst_n | input | active-low reset, held for at least three rising clk edges after power-up; clk_fs stops low at the next half-period boundary |
 
 ## Layout of the repository
 
@@ -74,12 +136,17 @@ which CI prints at the end of every run.
 |---|---|
 | `spec/filter.toml` | filter specification read by the capacitor tool |
 | `belowband/design.py` | capacitor tool: prototype, cascade, scaling, quantisation |
-| `belowband/measure.py` | sine fit of the held output (gain, attenuation, THD, fs component) |
+| `belowband/model.py` | behavioural model: charge equations with finite OTAs, injection and kT/C |
+| `belowband/measure.py` | sine fit of the held output (gain, attenuation, THD, fs component, drift) |
+| `belowband/clocks.py` | clock_faults of a whole-filter run |
 | `cells/` | hand-written leaf cells and levels; `capacitors.spice` is generated |
-| `rtl/prescaler.sv` | the prescaler, synthesised to sky130_fd_sc_hd by `make` |
-| `benches/` | ngspice testbenches; `loop.sp` is generated by `make_loop.py` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `rtl/` | the prescaler, its reference model and its self-checking testbench |
+| `layout/` | the Magic script that draws the high-Q biquad |
+| `flow/` | the prescaler's OpenROAD flow configuration and constraints |
+| `benches/` | ngspice testbenches and command benches; `loop.sp` and `master_clock.inc` are generated |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `crossings/`, `recorded/` | runs outside CI |
+| `doc/` | datasheet, design review, design notes, layout, crossings and recorded runs |
 
 ## Tools
 
@@ -87,8 +154,10 @@ The project needs the `signoff` command, which judges every bench against the
 specification's limits at the typical, slow_cold and fast_hot corners. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`. It also needs
-ngspice, Yosys (with read_slang) and the sky130A PDK under `$PDK_ROOT`, and
-Python 3.11 with NumPy and SciPy (installed into `.venv` below).
+ngspice 45 with its Icarus shim for d_cosim, Icarus Verilog, Yosys (with
+read_slang), Magic, netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and Python 3.11 with NumPy
+and SciPy (installed into `.venv` below; matplotlib for the datasheet curves).
 
 ## Running
 

@@ -111,42 +111,42 @@ typical corner unless stated.
      - -0.072
      - -0.072
      - dB
-     - CI, tone_1k
+     - CI tone_1k, transistors, high-Q extracted
    * - gain at 1 kHz
      - range A, with a 10 kHz tone
      - -0.071
      - -0.070
      - -0.070
      - dB
-     - CI, tone_10k
+     - CI tone_10k, transistors, high-Q extracted
    * - gain at 1 kHz
      - range B, with a 5 kHz tone
      - -0.131
      - -0.128
      - -0.128
      - dB
-     - CI, tone_b_5k
+     - CI tone_b_5k, transistors, high-Q extracted
    * - passband ripple, 0 to 5 kHz
      - sampled response, hold droop excluded
      - 0.113
      - 0.116
      - 0.118
      - dB
-     - CI, model
+     - CI model bench, model with the extracted high-Q capacitors
    * - attenuation at 10 kHz
      - range A
      - 59.85
      - 59.89
      - 60.24
      - dB
-     - CI, tone_10k
+     - CI tone_10k, transistors, high-Q extracted
    * - attenuation at 5 kHz
      - range B
      - 60.33
      - 60.33
      - 60.49
      - dB
-     - CI, tone_b_5k
+     - CI tone_b_5k, transistors, high-Q extracted
    * - weakest stopband attenuation
      - range A, from 7.5 kHz
      -
@@ -160,70 +160,70 @@ typical corner unless stated.
      - -73.5
      - -68.7
      - dB
-     - CI, tone_1k
+     - CI tone_1k, transistors, high-Q extracted
    * - THD at 5 kHz
      - 0.8 Vpp, slow_cold
      -
      - -73.8
      -
      - dB
-     - recorded, full_5k (not settled for THD, see below)
+     - recorded full_5k, transistors, high-Q extracted (not settled for THD, see below)
    * - clock component at fs
      - at vout, range A, 0.8 Vpp at 1 kHz
      - 0.074
      - 0.074
      - 0.157
      - mV
-     - CI, tone_1k
+     - CI tone_1k, transistors, high-Q extracted
    * - output noise, 20 Hz to 5 kHz
      - range A
      - 147
      - 175
      - 209
      - uV rms
-     - CI, model, estimate
+     - CI model bench, model, estimate
    * - dynamic range
      - 0.8 Vpp against the noise above
      - 62.6
      - 64.2
      - 65.7
      - dB
-     - CI, model, estimate
+     - CI model bench, model, estimate
    * - output offset from injected charge
      - against vref
      - 0.03
      - 0.19
      - 0.27
      - mV
-     - model bench, estimate
+     - CI model bench, model, estimate
    * - alias gain at fs - 1 kHz
      - 49 kHz in, 1 kHz out, range A
      -
      - -0.056
      -
      - dB
-     - recorded, alias_a
+     - recorded alias_a, transistors, high-Q extracted
    * - alias gain at fs - 1 kHz
      - 24 kHz in, 1 kHz out, range B
      -
      - -0.123
      -
      - dB
-     - recorded, alias_b
+     - recorded alias_b, transistors, high-Q extracted
    * - supply power
      - bias current included
      - 312.5
      - 350.6
      - 390.5
      - uW
-     - CI, tone_1k
+     - CI tone_1k, transistors, high-Q extracted
    * - sample rate
      - range A, range B
      -
      - 50, 25
      -
      - kHz
-     - CI, clocks
+     - CI clocks, schematic
 
 The output noise and the dynamic range are estimates, because ngspice has no
 periodic noise analysis. The model folds each OTA's .noise density over the

@@ -264,10 +264,16 @@ range against the 66 dB stretch goal (CI run). kT/C alone is 90 uV at
 typical, inside its 100 uV budget. The rest is the OTAs. Their white floor of
 about 29 nV/√Hz is sampled after a closed-loop bandwidth near 1 MHz and folds
 into the band, and that is about 150 uV, well above the 100 uV that the
-budget gave them. Meeting 66 dB would need roughly half the OTA noise power,
-so about twice the input pair's transconductance at the same capacitors, and
-the supply power (350.6 uW of the 400 uW limit at typical) leaves little room
-for that. Nothing was changed. The figure is an estimate, because ngspice has
+budget gave them. The folded variance goes as the white density times the
+closed-loop bandwidth, that is as 1/gm times gm/Cc, so it is set by the
+Miller capacitor and not by the bias current. Meeting 66 dB would take about
+half the OTA noise power at typical and a quarter at fast_hot, so Miller
+capacitors two to four times the 4.6 pF of today. Settling does not leave
+that much room. The slowest loop (0.29 MHz of unity-gain frequency at
+typical, ``loop``) needs about 9 time constants, 5 us, to settle to 0.01 %,
+against about 9 us of phase, so the capacitors could grow by about 1.8 times
+at most before the bandwidth of that loop had to be raised as well. Nothing
+was changed. The figure is an estimate, because ngspice has
 no periodic noise analysis, and a stretch row gates nothing, so it cannot
 stand in ``signoff/pending`` either (signoff refuses a pending row that
 nothing fails). It is stated in the README and the datasheet.

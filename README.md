@@ -41,27 +41,27 @@ tolerances. The first-order section and the low-Q biquad are not drawn yet.
 
 ### Specification rows
 
-| row | bench and figure | typical | slow_cold | fast_hot | limit |
-|---|---|---|---|---|---|
-| gain_1k, function_typical | tone_1k gain_db | -0.072 dB | -0.073 dB | -0.073 dB | ±0.3 dB (function_typical at typical) |
-| thd_1k | tone_1k thd_db, 0.8 Vpp | -73.5 dB | -68.7 dB | -74.6 dB | -60 dB max |
-| power | tone_1k power_uw | 350.6 uW | (312.5 uW) | (390.5 uW) | 400 uW max, typical only |
-| atten_10k | tone_10k atten_db | 59.89 dB | 60.24 dB | 59.85 dB | 40 dB min |
-| function_a | tone_10k ref_gain_db | -0.070 dB | -0.070 dB | -0.071 dB | ±0.3 dB |
-| atten_10k_mismatch | tone_10k atten_db, 3 samples | 59.93 to 60.02 dB | | | 40 dB min |
-| function_a_mismatch | tone_10k ref_gain_db, 3 samples | -0.070 to -0.069 dB | | | ±0.3 dB |
-| atten_b_5k | tone_b_5k atten_db, range B | 60.33 dB | 60.49 dB | 60.35 dB | 40 dB min |
-| function_b | tone_b_5k ref_gain_db, range B | -0.128 dB | -0.131 dB | -0.129 dB | ±0.3 dB |
-| phase_margin | loop pm_deg, worst of 12 | 67.0° | 68.4° | 66.4° | 60° min |
-| ripple | model ripple_db | 0.116 dB | 0.113 dB | 0.118 dB | 0.25 dB max |
-| model_agreement | agreement delta_db, 10 kHz | 0.84 dB | 0.53 dB | 0.89 dB | 2 dB max |
-| dynamic_range (stretch) | model dr_db, estimate | 64.2 dB | 65.7 dB | 62.6 dB | 66 dB min, missed |
-| logic_bench, logic_reset | logic failures, unknowns | 0, 0 | | | 0 |
-| slack_setup | flow setup_slack_ns | 4.00 ns (ss_100C_1v60), 4.56 ns (ff_n40C_1v95) | | | 0 min |
-| slack_hold | flow hold_slack_ns | 0.62 ns (ss_100C_1v60), 0.15 ns (ff_n40C_1v95) | | | 0 min |
-| route_violations | flow violations | 0 | | | 0 |
-| function_highq | pole gain_delta_db, extracted less schematic | -0.001 dB | +0.007 dB | -0.002 dB | ±0.3 dB |
-| pole_extracted (stretch) | pole error_pct | 0.003 % | 0.036 % | 0.048 % | 2 % max |
+| row | bench and figure | netlist | typical | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|---|
+| gain_1k, function_typical | tone_1k gain_db | transistors, high-Q extracted | -0.072 dB | -0.073 dB | -0.073 dB | ±0.3 dB (function_typical at typical) |
+| thd_1k | tone_1k thd_db, 0.8 Vpp | transistors, high-Q extracted | -73.5 dB | -68.7 dB | -74.6 dB | -60 dB max |
+| power | tone_1k power_uw | transistors, high-Q extracted | 350.6 uW | (312.5 uW) | (390.5 uW) | 400 uW max, typical only |
+| atten_10k | tone_10k atten_db | transistors, high-Q extracted | 59.89 dB | 60.24 dB | 59.85 dB | 40 dB min |
+| function_a | tone_10k ref_gain_db | transistors, high-Q extracted | -0.070 dB | -0.070 dB | -0.071 dB | ±0.3 dB |
+| atten_10k_mismatch | tone_10k atten_db, 3 samples | transistors, high-Q extracted | 59.93 to 60.02 dB | | | 40 dB min |
+| function_a_mismatch | tone_10k ref_gain_db, 3 samples | transistors, high-Q extracted | -0.070 to -0.069 dB | | | ±0.3 dB |
+| atten_b_5k | tone_b_5k atten_db, range B | transistors, high-Q extracted | 60.33 dB | 60.49 dB | 60.35 dB | 40 dB min |
+| function_b | tone_b_5k ref_gain_db, range B | transistors, high-Q extracted | -0.128 dB | -0.131 dB | -0.129 dB | ±0.3 dB |
+| phase_margin | loop pm_deg, worst of 12 | schematic | 67.0° | 68.4° | 66.4° | 60° min |
+| ripple | model ripple_db | model, high-Q extracted | 0.116 dB | 0.113 dB | 0.118 dB | 0.25 dB max |
+| model_agreement | agreement delta_db, 10 kHz | transistors, high-Q extracted | 0.84 dB | 0.53 dB | 0.89 dB | 2 dB max |
+| dynamic_range (stretch) | model dr_db, estimate | model, high-Q extracted | 64.2 dB | 65.7 dB | 62.6 dB | 66 dB min, missed |
+| logic_bench, logic_reset | logic failures, unknowns | RTL and gate level | 0, 0 | | | 0 |
+| slack_setup | flow setup_slack_ns | routed | 4.00 ns (ss_100C_1v60), 4.56 ns (ff_n40C_1v95) | | | 0 min |
+| slack_hold | flow hold_slack_ns | routed | 0.62 ns (ss_100C_1v60), 0.15 ns (ff_n40C_1v95) | | | 0 min |
+| route_violations | flow violations | routed | 0 | | | 0 |
+| function_highq | pole gain_delta_db, extracted less schematic | extracted and schematic | -0.001 dB | +0.007 dB | -0.002 dB | ±0.3 dB |
+| pole_extracted (stretch) | pole error_pct | extracted and schematic | 0.003 % | 0.036 % | 0.048 % | 2 % max |
 
 The tone_1k power at slow_cold and fast_hot is printed but not judged,
 because the specification bounds power at the typical corner only. The
@@ -72,26 +72,26 @@ at typical, above their 100 uV budget.
 
 ### Project rows
 
-| row | bench and figure | typical | slow_cold | fast_hot | limit |
-|---|---|---|---|---|---|
-| clock_faults_1k, _10k, _b_5k | clk_fs half periods off by more than 1 % | 0 | 0 | 0 | 0 |
-| settled_gain_1k | tone_1k gain_drift_db | 0.0003 dB | 0.0001 dB | 0.0010 dB | ±0.02 dB |
-| settled_ref_10k | tone_10k ref_gain_drift_db | 0.0011 dB | 0.0011 dB | 0.0042 dB | ±0.02 dB |
-| settled_atten_10k | tone_10k atten_drift_db | -0.13 dB | 0.05 dB | -0.49 dB | ±1 dB |
-| settled_ref_b_5k | tone_b_5k ref_gain_drift_db | 0.0004 dB | -0.0005 dB | 0.0017 dB | ±0.02 dB |
-| settled_atten_b_5k | tone_b_5k atten_drift_db | 0.04 dB | -0.22 dB | 0.16 dB | ±1 dB |
-| ota_dc_gain | ota_dc dc_gain_db | 79.6 dB | 78.8 dB | 78.6 dB | 70 dB min |
-| ota_tail_headroom | ota_dc tail_margin_mv | 228 mV | 116 mV | 343 mV | 100 mV min |
-| ota_pair_headroom | ota_dc pair_margin_mv | 637 mV | 423 mV | 859 mV | 100 mV min |
-| ota_swing_low, ota_swing_high | ota_dc swing_low_v, swing_high_v | 0.09, 1.69 V | 0.08, 1.53 V | 0.10, 1.85 V | 0.41 V max, 1.21 V min |
-| loop_output_bias | loop out_bias_mv | -0.02 mV | -0.06 mV | 0.03 mV | ±10 mV |
-| switch_settling | switch tau_ns, worst of 6 | 16.5 ns | 56.5 ns | 8.1 ns | 100 ns max |
-| switch_settling_mismatch | switch tau_ns, 3 samples | 15.9 ns worst | | | 100 ns max |
-| clock_phase | clocks min_phase_us | 9.967 us | 9.944 us | 9.978 us | 9.9 us min |
-| clock_nonoverlap | clocks nonoverlap_ns | 22.5 ns | 39.7 ns | 15.2 ns | 10 ns min |
-| clock_early_lead | clocks early_lead_ns | 8.4 ns | 14.1 ns | 5.5 ns | 3 ns min |
-| clock_nonoverlap_mismatch, clock_early_lead_mismatch | clocks, 3 samples | 22.2 ns, 8.1 ns worst | | | 10 ns, 3 ns min |
-| clock_rate_a, clock_rate_b | clocks fs_a_khz, fs_b_khz | 50, 25 kHz | 50, 25 kHz | 50, 25 kHz | ±0.1 %, ±0.2 % |
+| row | bench and figure | netlist | typical | slow_cold | fast_hot | limit |
+|---|---|---|---|---|---|---|
+| clock_faults_1k, _10k, _b_5k | clk_fs half periods off by more than 1 % | transistors, high-Q extracted | 0 | 0 | 0 | 0 |
+| settled_gain_1k | tone_1k gain_drift_db | transistors, high-Q extracted | 0.0003 dB | 0.0001 dB | 0.0010 dB | ±0.02 dB |
+| settled_ref_10k | tone_10k ref_gain_drift_db | transistors, high-Q extracted | 0.0011 dB | 0.0011 dB | 0.0042 dB | ±0.02 dB |
+| settled_atten_10k | tone_10k atten_drift_db | transistors, high-Q extracted | -0.13 dB | 0.05 dB | -0.49 dB | ±1 dB |
+| settled_ref_b_5k | tone_b_5k ref_gain_drift_db | transistors, high-Q extracted | 0.0004 dB | -0.0005 dB | 0.0017 dB | ±0.02 dB |
+| settled_atten_b_5k | tone_b_5k atten_drift_db | transistors, high-Q extracted | 0.04 dB | -0.22 dB | 0.16 dB | ±1 dB |
+| ota_dc_gain | ota_dc dc_gain_db | schematic | 79.6 dB | 78.8 dB | 78.6 dB | 70 dB min |
+| ota_tail_headroom | ota_dc tail_margin_mv | schematic | 228 mV | 116 mV | 343 mV | 100 mV min |
+| ota_pair_headroom | ota_dc pair_margin_mv | schematic | 637 mV | 423 mV | 859 mV | 100 mV min |
+| ota_swing_low, ota_swing_high | ota_dc swing_low_v, swing_high_v | schematic | 0.09, 1.69 V | 0.08, 1.53 V | 0.10, 1.85 V | 0.41 V max, 1.21 V min |
+| loop_output_bias | loop out_bias_mv | schematic | -0.02 mV | -0.06 mV | 0.03 mV | ±10 mV |
+| switch_settling | switch tau_ns, worst of 6 | schematic | 16.5 ns | 56.5 ns | 8.1 ns | 100 ns max |
+| switch_settling_mismatch | switch tau_ns, 3 samples | schematic | 15.9 ns worst | | | 100 ns max |
+| clock_phase | clocks min_phase_us | schematic | 9.967 us | 9.944 us | 9.978 us | 9.9 us min |
+| clock_nonoverlap | clocks nonoverlap_ns | schematic | 22.5 ns | 39.7 ns | 15.2 ns | 10 ns min |
+| clock_early_lead | clocks early_lead_ns | schematic | 8.4 ns | 14.1 ns | 5.5 ns | 3 ns min |
+| clock_nonoverlap_mismatch, clock_early_lead_mismatch | clocks, 3 samples | schematic | 22.2 ns, 8.1 ns worst | | | 10 ns, 3 ns min |
+| clock_rate_a, clock_rate_b | clocks fs_a_khz, fs_b_khz | schematic | 50, 25 kHz | 50, 25 kHz | 50, 25 kHz | ±0.1 %, ±0.2 % |
 
 The planted faults were caught: ota_nulling_gate (phase_margin),
 lowq_swapped_caps (ripple) and logic_stop_range_b (logic_bench) in

@@ -140,8 +140,8 @@ The following rows were not checked at the crossings:
   crossings.
 * Every mismatch row. ``--samples 0`` leaves them out because they belong to
   the typical corner.
-* The model, agreement, logic and flow rows. These have no corners, or their
-  benches are not built yet.
+* The model, agreement, logic and flow rows. Their benches were not built
+  when this run was made, and ``make crossings`` does not name them.
 
 The prescaler's flip-flops are not simulated at transistor level anywhere in
 this run. The clocks bench and ``tone_1k`` use the gate-level netlist, whose

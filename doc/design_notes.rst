@@ -164,7 +164,10 @@ took 188 to 212 s each for 4 ms in range A and 206 to 212 s for 7 ms in range
 B, read from the run folders' file times, which is about 1.0 s per fs period
 in range A and 1.2 s in range B. The agreement bench adds one whole-filter
 run of about 3.5 minutes at each corner, and the model, logic and flow
-benches take about 2 minutes of CPU time together.
+benches take about 2 minutes of CPU time together. A second clean-clone run, on
+commit d1b5a5d (started at 06:13 UTC, empty HOME), gave the same figures in
+every row, ended SIGNOFF PASS for both configurations and took 10 min 13 s
+for all of ``.ci/run``.
 
 Dropped clock phases at slow_cold
 ---------------------------------

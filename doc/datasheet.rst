@@ -81,7 +81,7 @@ prescaler's routed netlist has 4.00 ns of setup slack and 0.15 ns of hold
 slack or more at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and no
 routing violation. Both corners use the flow's one parasitic extraction at
 nominal RC, with the derate on nets as well as cells. No minimum or maximum
-gives no minimum and maximum RC. The 1 ns edge requirement leaves margin on the kit's
+RC corner was applied. The 1 ns edge requirement leaves margin on the kit's
 1.5 ns maximum input transition.
 
 Electrical characteristics

@@ -499,6 +499,10 @@ class Model:
         density = density * np.sinc(frequencies / self.fs) ** 2
         return math.sqrt(np.trapezoid(density, frequencies))
 
+    def at_rate(self, fs):
+        """The same circuit and blocks clocked at another sample rate (range B is half of range A)."""
+        return Model(self.circuit, self.blocks, fs, self.output_ota)
+
     def held_waveform(self, tones, start, stop, step=0.5e-6, tone_start=0.0):
         """The held output and its source over a span, for tones of (amplitude, frequency) in steady state.
 

@@ -27,19 +27,19 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     blocks = model_bench.run_blocks(work)
     spec = design.read_spec(ROOT / "spec/filter.toml")
-    network = design.design(spec).built
-    circuit = model.circuit_from_netlists(network, blocks, os.environ["SIGNOFF_NETLIST"])
+    filter_model = model.build(spec, blocks, os.environ["SIGNOFF_NETLIST"])
 
     for name, value in model_bench.block_figures(blocks).items():
         print(f"{name} = {value:.6g}")
     for range_name, fs in make_decks.FS.items():
-        held = model.Model(circuit, blocks, fs).held(frequencies(range_name))
+        ranged = filter_model.at_rate(fs)
+        held = ranged.held(frequencies(range_name))
         for tone, gain in zip(frequencies(range_name), held):
             print(f"model_{range_name}_{tone}_db = {20 * math.log10(abs(gain)):.6g}")
 
         # The alias leaves the hold at its own frequency, so it takes the droop at 1 kHz.
         offset = make_decks.ALIAS_OFFSET
-        alias = model.Model(circuit, blocks, fs).sampled([fs - offset])[0] * np.sinc(offset / fs)
+        alias = ranged.sampled([fs - offset])[0] * np.sinc(offset / fs)
         print(f"model_{range_name}_alias_db = {20 * math.log10(abs(alias)):.6g}")
 
 

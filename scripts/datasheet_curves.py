@@ -120,9 +120,8 @@ def main():
     sweep = read_sweep(SWEEP)
     blocks = model_bench().run_blocks(work)
     spec = design.read_spec(ROOT / "spec/filter.toml")
-    network = design.design(spec).built
-    circuit = model.circuit_from_netlists(network, blocks, os.environ["SIGNOFF_NETLIST"])
-    models = {name: model.Model(circuit, blocks, fs) for name, fs in RANGES.items()}
+    filter_model = model.build(spec, blocks, os.environ["SIGNOFF_NETLIST"])
+    models = {name: filter_model.at_rate(fs) for name, fs in RANGES.items()}
 
     response_plot(models, sweep, work / "response.png")
     passband_plot(models, sweep, work / "passband.png")

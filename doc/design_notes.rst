@@ -167,7 +167,8 @@ run of about 3.5 minutes at each corner, and the model, logic and flow
 benches take about 2 minutes of CPU time together. A second clean-clone run, on
 commit d1b5a5d (started at 06:13 UTC, empty HOME), gave the same figures in
 every row, ended SIGNOFF PASS for both configurations and took 10 min 13 s
-for all of ``.ci/run``.
+for all of ``.ci/run``. A third, on b1bb556 after a change to how the model is built
+for range B, gave the same figures and verdicts in 10 min 28 s.
 
 Dropped clock phases at slow_cold
 ---------------------------------

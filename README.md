@@ -35,8 +35,8 @@ is its synthesised netlist on the kit's functional Verilog models in Icarus,
 bridged into the transistor clock generator. The block benches and the model's
 block runs use schematics. Both configurations ended SIGNOFF PASS
 (`signoff/belowband.toml` and `signoff/biquad_highq.toml`), and `.ci/run`
-took 10 min 54 s on 8 cores. A second clean-clone run on d1b5a5d gave the
-same figures and verdicts in 10 min 13 s. `signoff/pending` still lists one open item
+took 10 min 54 s on 8 cores. Clean-clone runs on d1b5a5d and b1bb556 gave the
+same figures and verdicts in 10 min 13 s and 10 min 28 s. `signoff/pending` still lists one open item
 outside the rows: the 1 kHz THD moves 0.65 dB when rerun at ten times tighter
 tolerances. The first-order section and the low-Q biquad are not drawn yet.
 

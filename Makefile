@@ -50,9 +50,11 @@ test:
 
 # the prescaler's logic bench and its flow through OpenROAD, on their own
 .PHONY: logic flow
-logic:
+# Both check that build/prescaler.v is the synthesis of the RTL, and the flow
+# places and routes it.
+logic: prescaler
 	$(PYTHON) benches/logic.py --out build/logic
-flow:
+flow: prescaler
 	$(PYTHON) benches/flow.py --out build/flow
 
 # every configuration, whole, with its wall time; a failed one fails the target at the end
@@ -70,9 +72,10 @@ check: test signoff
 	@cat signoff/pending
 
 # the whole filter at the typical corner, range A
+# Both runs go side by side and print nothing until they end, about five minutes on 8 cores.
 typical: all
-	$(SIGNOFF) sim signoff/belowband.toml tone_1k --corner typical
-	$(SIGNOFF) sim signoff/belowband.toml tone_10k --corner typical
+	@echo "== tone_1k and tone_10k at typical, about five minutes"
+	$(SIGNOFF) sim signoff/belowband.toml tone_1k tone_10k --corner typical --samples 0 -j 2
 
 # block benches and tone_1k at the crossings, outside CI
 # Mismatch rows are left out (--samples 0): they belong to the typical corner.
@@ -93,14 +96,21 @@ crossings: all
 	done; \
 	exit $$failed
 
-# recorded runs outside CI: convergence, full scale, aliasing and the sweep
+# recorded runs outside CI: convergence, full scale, aliasing, the sweep, output timing,
+# supply rejection and recovery
 # Every step runs even when another fails, so one run gives every figure.
 RECORDED_JOBS ?= 3
-RECORDED_STEPS := convergence full_scale alias sweep
+RECORDED_OUT ?= build/recorded
+RECORDED_STEPS := convergence full_scale alias sweep timing supply recovery events
+RECORDED_CORNERS := typical,slow_cold,fast_hot
 RECORDED_convergence := tone_1k tone_10k tone_b_5k tone_1k_tight tone_10k_tight tone_b_5k_tight --corner typical
 RECORDED_full_scale := full_5k --corner slow_cold
 RECORDED_alias := alias_a alias_b --corner typical
 RECORDED_sweep := sweep_a1 sweep_a2 sweep_a3 sweep_a4 sweep_b1 sweep_b2 sweep_b3 sweep_b4 sweep_model --corner typical
+RECORDED_timing := timing_b --corner $(RECORDED_CORNERS)
+RECORDED_supply := psrr_a psrr_b --corner $(RECORDED_CORNERS)
+RECORDED_recovery := overrange --corner $(RECORDED_CORNERS)
+RECORDED_events := reset range_change --corner $(RECORDED_CORNERS)
 
 .PHONY: recorded recorded_decks recorded_report $(addprefix recorded_,$(RECORDED_STEPS))
 recorded: all recorded_decks
@@ -112,24 +122,26 @@ recorded: all recorded_decks
 recorded_decks:
 	$(PYTHON) recorded/make_decks.py --check
 
-# Each step notes its command, start, commit and changed folders in build/recorded/STEP.info,
-# and the changes themselves in STEP.status and STEP.diff.
+# Each step notes its command, start, commit, changed folders and the prescaler netlist's
+# hash in $(RECORDED_OUT)/STEP.info, and the changes themselves in STEP.status and STEP.diff.
+RECORDED_READS := cells benches signoff rtl belowband recorded
 $(addprefix recorded_,$(RECORDED_STEPS)): recorded_%: recorded_decks
-	@mkdir -p build/recorded
-	@command="$(SIGNOFF) sim recorded/recorded.toml $(RECORDED_$*) --samples 0 -j $(RECORDED_JOBS) --out build/recorded/$*"; \
-	changed=$$(git status --porcelain -- cells benches signoff rtl belowband | cut -c4- | cut -d/ -f1 | sort -u | tr '\n' ' '); \
+	@mkdir -p $(RECORDED_OUT)
+	@command="$(SIGNOFF) sim recorded/recorded.toml $(RECORDED_$*) --samples 0 -j $(RECORDED_JOBS) --out $(RECORDED_OUT)/$*"; \
+	changed=$$(git status --porcelain -- $(RECORDED_READS) | cut -c4- | cut -d/ -f1 | sort -u | tr '\n' ' '); \
 	{ echo "command: $$command"; echo "start: $$(date -u '+%Y-%m-%d %H:%M:%S') UTC"; \
-	  echo "commit: $$(git log -1 --format=%h)"; echo "changed: $$changed"; } > build/recorded/$*.info; \
-	git status --porcelain -- cells benches signoff rtl belowband > build/recorded/$*.status; \
-	git diff -- cells benches signoff rtl belowband > build/recorded/$*.diff; \
+	  echo "commit: $$(git log -1 --format=%h)"; echo "changed: $$changed"; \
+	  echo "prescaler: $$(sha256sum build/prescaler.v | cut -c1-16)"; } > $(RECORDED_OUT)/$*.info; \
+	git status --porcelain -- $(RECORDED_READS) > $(RECORDED_OUT)/$*.status; \
+	git diff -- $(RECORDED_READS) > $(RECORDED_OUT)/$*.diff; \
 	echo "== $$command"; start=$$(date +%s); status=0; \
-	$$command > build/recorded/$*.log 2>&1 || status=$$?; \
-	{ echo "wall_s: $$(( $$(date +%s) - start ))"; echo "status: $$status"; } >> build/recorded/$*.info; \
+	$$command > $(RECORDED_OUT)/$*.log 2>&1 || status=$$?; \
+	{ echo "wall_s: $$(( $$(date +%s) - start ))"; echo "status: $$status"; } >> $(RECORDED_OUT)/$*.info; \
 	echo "== recorded $*: exit $$status, wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 recorded_report:
-	$(PYTHON) scripts/recorded_report.py build/recorded --csv doc/sweep.csv
+	$(PYTHON) scripts/recorded_report.py $(RECORDED_OUT) --csv doc/sweep.csv
 
 # the datasheet's curves from the model at typical and doc/sweep.csv
 CURVES := response passband noise

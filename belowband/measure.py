@@ -9,8 +9,19 @@ from pathlib import Path
 
 import numpy as np
 
-FIGURES = ("gain_db", "atten_db", "ref_gain_db", "thd_db", "feedthrough_mv")
+FIT_FIGURES = ("gain_db", "atten_db", "ref_gain_db", "thd_db", "feedthrough_mv")
+TIMING_FIGURES = ("sampled_thd_db", "kick_mv", "settle_p1_us", "settle_p2_us", "settle_us")
+FIGURES = FIT_FIGURES + TIMING_FIGURES
 HARMONICS = (2, 3, 4, 5)
+
+# Output timing. vout counts as settled within this fraction of full scale of
+# the value it holds at the end of its half period, and an ADC's sample
+# instants are tried on this grid, from the start of the valid window on.
+SETTLE_BAND = 1e-3
+SAMPLE_STEP = 0.5e-6
+
+# Whole clk_fs periods may differ from 1/fs by this fraction.
+PERIOD_TOLERANCE = 0.01
 
 # Grid size. Cells are averages of the interpolated waveform, not point
 # samples, so a held step keeps its exact area wherever it falls in a cell.
@@ -225,13 +236,156 @@ def drift_name(figure):
     return f"{stem}_drift_{unit}"
 
 
+# Output timing against the clk_fs edges
+
+
+def clock_edges(path):
+    """clk_fs edge times and whether each rises, from a clocks file of a whole-filter run."""
+    # imported here because belowband.clocks imports this module
+    from belowband import clocks
+
+    try:
+        time, levels = clocks.read_levels(path)
+    except clocks.ClockError as error:
+        raise MeasureError(str(error)) from None
+    if levels["vdd"].max() < clocks.VDD_FLOOR:
+        raise MeasureError(f"the supply never reaches {clocks.VDD_FLOOR} V", path)
+    return clocks.crossings(time, levels["clk_fs"], levels["vdd"] / 2)
+
+
+def half_periods(edges, rising, start, stop):
+    """Whole half periods of clk_fs inside the window: (begin, end, rising) rows."""
+    rows = [(edges[k], edges[k + 1], bool(rising[k])) for k in range(len(edges) - 1)
+            if edges[k] >= start and edges[k + 1] <= stop]
+    for kind, name in ((True, "after a rising"), (False, "after a falling")):
+        if not any(row[2] == kind for row in rows):
+            raise MeasureError(f"no whole half period of clk_fs {name} edge "
+                               f"between {start:g} s and {stop:g} s")
+    return rows
+
+
+def settling(time, value, begin, end, band):
+    """Peak distance of vout from its value at end, and when it last leaves the band, after begin."""
+    inside = (time > begin) & (time < end)
+    moments = np.concatenate(([begin], time[inside], [end]))
+    levels = np.concatenate(([np.interp(begin, time, value)], value[inside],
+                             [np.interp(end, time, value)]))
+    error = levels - levels[-1]
+    peak = float(np.abs(error).max())
+    outside = np.flatnonzero(np.abs(error) > band)
+    if not outside.size:
+        return peak, 0.0
+
+    # vout is linear between time points, so the band is crossed where the
+    # last point outside it and the next one straddle the nearer edge
+    index = outside[-1]
+    edge = band if error[index] > 0 else -band
+    fraction = (error[index] - edge) / (error[index] - error[index + 1])
+    crossing = moments[index] + fraction * (moments[index + 1] - moments[index])
+    return peak, float(crossing - begin)
+
+
+def sample_periods(edges, rising, fs, start, stop):
+    """The fs·(stop - start) whole clk_fs periods that end last inside the window.
+
+    Returns the rising edges, the falling edge inside each period and the next rising edge.
+    """
+    period = 1 / fs
+    count = round(fs * (stop - start))
+    rises = edges[rising]
+    slack = PERIOD_TOLERANCE * period
+    ends = np.flatnonzero(rises[1:] <= stop + slack)
+    if ends.size < count:
+        raise MeasureError(f"{ends.size} whole clk_fs periods end by {stop:g} s, "
+                           f"fewer than the {count} the window holds")
+    chosen = ends[-count:]
+    begins, finals = rises[chosen], rises[chosen + 1]
+    if begins[0] < start - period - slack:
+        raise MeasureError(f"the last {count} clk_fs periods start at {begins[0]:.9g} s, "
+                           f"more than a period before the window")
+    lengths = finals - begins
+    if np.any(np.abs(lengths - period) > slack):
+        bad = int(np.argmax(np.abs(lengths - period)))
+        raise MeasureError(f"clk_fs period from {begins[bad]:.9g} s lasts {lengths[bad] * 1e6:.6g} us, "
+                           f"not {period * 1e6:.6g} us")
+    falls = edges[~rising]
+    middle = np.searchsorted(falls, begins, side="right")
+    if np.any(middle >= falls.size) or np.any(falls[np.minimum(middle, falls.size - 1)] >= finals):
+        raise MeasureError("a clk_fs period has no falling edge")
+    return begins, falls[middle], finals
+
+
+def sampled_thd(time, value, freq, fs, begins, ends, valid_after):
+    """Worst THD of vout sampled once a period, at every grid offset from valid_after after the edge."""
+    count = begins.size
+    cycles = freq * count / fs
+    if abs(cycles - round(cycles)) > CYCLE_TOLERANCE or round(cycles) < 1:
+        raise MeasureError(f"{count} samples at {fs:g} Hz hold {cycles:.6g} periods of "
+                           f"{freq:g} Hz, not a whole number")
+    cycles = round(cycles)
+    bins = []
+    for harmonic in HARMONICS:
+        folded = harmonic * cycles % count
+        folded = min(folded, count - folded)
+        if folded in (0, cycles):
+            raise MeasureError(f"harmonic {harmonic} of {freq:g} Hz folds onto "
+                               f"{'DC' if folded == 0 else 'the tone'} when sampled at {fs:g} Hz")
+        bins.append(folded)
+
+    shortest = float(np.min(ends - begins))
+    offsets = valid_after + SAMPLE_STEP * np.arange(max(0, math.ceil((shortest - valid_after) / SAMPLE_STEP)))
+    offsets = offsets[offsets < shortest]
+    if not offsets.size:
+        raise MeasureError(f"no sample instant from {valid_after * 1e6:g} us after the edge "
+                           f"in a half period of {shortest * 1e6:.6g} us")
+    worst = None
+    for offset in offsets:
+        spectrum = np.abs(np.fft.rfft(np.interp(begins + offset, time, value)))
+        with np.errstate(divide="ignore", invalid="ignore"):
+            thd = float(20 * np.log10(np.sqrt(np.sum(spectrum[bins] ** 2)) / spectrum[cycles]))
+        if not math.isfinite(thd):
+            raise MeasureError(f"sampled THD at {offset * 1e6:g} us after the edge is not finite")
+        worst = thd if worst is None else max(worst, thd)
+    return worst
+
+
+def timing(wave, out_column, clock_path, figures, freq, fs, start, stop, full_scale, valid_after):
+    """Output timing figures of one run from its vout and its clk_fs edges."""
+    time, value = wave.vector(out_column)
+    edges, rising = clock_edges(clock_path)
+    results = {}
+
+    settle_names = {"kick_mv", "settle_p1_us", "settle_p2_us", "settle_us"}
+    if settle_names & set(figures):
+        band = SETTLE_BAND * full_scale
+        worst = {True: (0.0, 0.0), False: (0.0, 0.0)}
+        for begin, end, rise in half_periods(edges, rising, start, stop):
+            if begin < time[0] or end > time[-1]:
+                raise MeasureError(f"clk_fs half period from {begin:.9g} s is outside the data", wave.path)
+            peak, settle = settling(time, value, begin, end, band)
+            worst[rise] = (max(worst[rise][0], peak), max(worst[rise][1], settle))
+        results |= {"kick_mv": 1e3 * worst[True][0], "settle_p1_us": 1e6 * worst[True][1],
+                    "settle_p2_us": 1e6 * worst[False][1],
+                    "settle_us": 1e6 * max(worst[True][1], worst[False][1])}
+
+    if "sampled_thd_db" in figures:
+        begins, falls, finals = sample_periods(edges, rising, fs, start, stop)
+        if begins[0] < time[0] or finals[-1] > time[-1] + EDGE_TOLERANCE * (stop - start):
+            raise MeasureError("the sampled clk_fs periods are outside the data", wave.path)
+        results["sampled_thd_db"] = max(
+            sampled_thd(time, value, freq, fs, begins, falls, valid_after),
+            sampled_thd(time, value, freq, fs, falls, finals, valid_after))
+    return {name: results[name] for name in figures}
+
+
 def measure(path, freq, start, stop, figures, tone_column=None, out_column=2,
-            ref=None, fs=None, drift=()):
+            ref=None, fs=None, drift=(), clock_path=None, full_scale=None, valid_after=None):
     """Compute the named figures from one waveform file; returns name -> value.
 
     Each figure named in drift is also taken over the window of the same length
     just before start, and its drift (this window less that one) is returned
-    under drift_name(figure).
+    under drift_name(figure). The timing figures also need the run's clocks
+    file (clock_path), fs, and full_scale (Vpp) or valid_after (s) as they use them.
     """
     figures = list(figures)
     drift = list(drift)
@@ -243,6 +397,17 @@ def measure(path, freq, start, stop, figures, tone_column=None, out_column=2,
         raise MeasureError(
             f"unknown figure {', '.join(unknown) or '(none given)'}; "
             f"known: {', '.join(FIGURES)}")
+    timed = [name for name in figures if name in TIMING_FIGURES]
+    if timed_drift := [name for name in drift if name in TIMING_FIGURES]:
+        raise MeasureError(f"no drift is taken of {', '.join(timed_drift)}")
+    if timed and (clock_path is None or fs is None):
+        raise MeasureError(f"{', '.join(timed)} needs the clocks file (--clock-file) "
+                           f"and the sampling frequency (--fs)")
+    if set(timed) - {"sampled_thd_db"} and not (full_scale is not None and full_scale > 0):
+        raise MeasureError("the settling figures need a positive full scale (--full-scale)")
+    if "sampled_thd_db" in timed and not (valid_after is not None and valid_after >= 0):
+        raise MeasureError("sampled_thd_db needs the start of the valid window (--valid-after)")
+    fitted = [name for name in figures if name in FIT_FIGURES]
     if "ref_gain_db" in figures and ref is None:
         raise MeasureError("ref_gain_db needs a reference frequency (--ref)")
     if "feedthrough_mv" in figures and fs is None:
@@ -271,6 +436,8 @@ def measure(path, freq, start, stop, figures, tone_column=None, out_column=2,
         return next(known for known in frequencies if _same(frequency, known))
 
     wave = read_waveform(path)
+    if clock_path is not None and not Path(clock_path).exists():
+        raise MeasureError("no such clocks file", str(clock_path))
 
     def take(start, stop, figures):
         out = fit(*wave.vector(out_column), frequencies, start, stop, wave.path)
@@ -306,7 +473,14 @@ def measure(path, freq, start, stop, figures, tone_column=None, out_column=2,
             results[name] = value
         return results
 
-    results = take(start, stop, figures)
+    results = take(start, stop, fitted) if fitted else {}
+    if timed:
+        results |= timing(wave, out_column, str(clock_path), timed, freq, fs, start, stop,
+                          full_scale, valid_after)
+    for name in timed:
+        if not math.isfinite(results[name]):
+            raise MeasureError(f"{name} is not finite ({results[name]})", wave.path)
+    results = {name: results[name] for name in figures}
     if drift:
         earlier = take(2 * start - stop, start, drift)
         for name in drift:
@@ -335,6 +509,15 @@ def _parser():
                              "of every fitted frequency")
     parser.add_argument("--figures", required=True,
                         help="comma-separated list of " + ", ".join(FIGURES))
+    parser.add_argument("--clock-file",
+                        help="clocks file of the run (clk_fs, rst_n, range, vdd), for the "
+                             "timing figures " + ", ".join(TIMING_FIGURES))
+    parser.add_argument("--full-scale", type=float,
+                        help="output full scale in Vpp; vout is settled within "
+                             f"{SETTLE_BAND:g} of it")
+    parser.add_argument("--valid-after", type=float,
+                        help="start of the valid window after each clk_fs edge, in s, "
+                             "for sampled_thd_db")
     parser.add_argument("--drift", default="",
                         help="comma-separated figures also taken over the equal window "
                              "just before --start; each prints its change as NAME_drift_UNIT")
@@ -357,7 +540,9 @@ def main(argv=None):
     try:
         results = measure(path, args.freq, args.start, args.stop, figures,
                           tone_column=args.tone_column, out_column=args.out_column,
-                          ref=args.ref, fs=args.fs, drift=drift)
+                          ref=args.ref, fs=args.fs, drift=drift,
+                          clock_path=None if args.clock_file is None else run_file(args.clock_file),
+                          full_scale=args.full_scale, valid_after=args.valid_after)
     except MeasureError as error:
         message = str(error)
         if str(path) not in message:

@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg
 
 from belowband import design
 
@@ -20,8 +21,12 @@ CLOCKS = {"p1": 1, "p1b": 1, "p1e": 1, "p1eb": 1, "p2": 2, "p2b": 2, "p2e": 2, "
 GROUNDS = {"0", "vss", "vdd", "vref", "vbn", "ibias", *CLOCKS}
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# Each phase lasts half a period less this, the clock budget's dead time at slow_cold.
-DEAD_TIME = 1e-6
+# SPICE scale factors, and the unit names that may follow them
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+UNITS = ("f", "h", "v", "a", "s", "hz", "ohm")
+
+# the fixture's load on vout, which the output OTA drives as well as its capacitors
+OUTPUT_LOAD = 5e-12
 
 
 class ModelError(Exception):
@@ -39,24 +44,28 @@ class Blocks:
     gain_db: float = math.inf
     unity_hz: float = math.inf
     input_f: float = 0.0            # OTA input capacitance
-    switch_tau_s: float = 0.0       # two tgates in series into SWITCH_LOAD
+    switch_tau_s: float = 0.0       # two tgates in series into SWITCH_LOAD, slowest signal level
+    switch_fast_tau_s: float = 0.0  # the same at the fastest level, for the noise bandwidth
     injected_c: float = 0.0         # charge into an island each period from its two early switches
-    noise_hz: np.ndarray = None     # OTA input noise density (V2/Hz) against frequency
+    dead_s: float = 0.0             # part of each half period with some switch of the phase still open
+    noise_hz: np.ndarray = None     # OTA input noise density (V2/Hz) against frequency, open loop
     noise_v2: np.ndarray = None
+    closed_loop: dict = None        # (OTA, phase) -> frequencies and input-referred density (V2/Hz) in its loop
 
     SWITCH_LOAD = 3e-12
 
     def check(self):
         figures = {"temp_c": self.temp_c, "mim_ca": self.mim_ca, "mim_dw": self.mim_dw,
                    "gain_db": self.gain_db, "unity_hz": self.unity_hz, "input_f": self.input_f,
-                   "switch_tau_s": self.switch_tau_s, "injected_c": self.injected_c}
+                   "switch_tau_s": self.switch_tau_s, "switch_fast_tau_s": self.switch_fast_tau_s,
+                   "injected_c": self.injected_c, "dead_s": self.dead_s}
         for name, value in figures.items():
             if not isinstance(value, (int, float)) or math.isnan(value):
                 raise ModelError(f"block figure {name} is missing or not a number ({value!r})")
         for name in ("mim_ca", "gain_db", "unity_hz"):
             if not figures[name] > 0:
                 raise ModelError(f"block figure {name} must be positive, not {figures[name]}")
-        for name in ("input_f", "switch_tau_s"):
+        for name in ("input_f", "switch_tau_s", "switch_fast_tau_s", "dead_s"):
             if not 0 <= figures[name] < math.inf:
                 raise ModelError(f"block figure {name} must be finite and not negative, not {figures[name]}")
         if not math.isfinite(self.injected_c):
@@ -64,11 +73,9 @@ class Blocks:
         if (self.noise_hz is None) != (self.noise_v2 is None):
             raise ModelError("OTA noise needs both its frequencies and its densities")
         if self.noise_hz is not None:
-            frequency, density = np.asarray(self.noise_hz, float), np.asarray(self.noise_v2, float)
-            if frequency.shape != density.shape or frequency.size < 2:
-                raise ModelError("OTA noise spectrum is empty or its columns differ in length")
-            if not (np.all(np.isfinite(density)) and np.all(density >= 0) and np.all(np.diff(frequency) > 0)):
-                raise ModelError("OTA noise spectrum is not finite, is negative or is not in rising frequency")
+            check_spectrum("OTA noise spectrum", self.noise_hz, self.noise_v2)
+        for key, (frequency, density) in (self.closed_loop or {}).items():
+            check_spectrum(f"closed-loop noise spectrum of {key[0]} in phase {key[1]}", frequency, density)
         return self
 
     @property
@@ -78,12 +85,35 @@ class Blocks:
     def mim(self, width, length):
         return self.mim_ca * (width + self.mim_dw) * (length + self.mim_dw)
 
-    def white_noise(self):
-        """Input noise floor (V2/Hz): the smallest density between 10 kHz and a third of the unity frequency."""
-        band = (self.noise_hz >= 10e3) & (self.noise_hz <= self.unity_hz / 3)
-        if not band.any():
-            raise ModelError("OTA noise spectrum does not reach from 10 kHz to a third of the unity frequency")
-        return float(self.noise_v2[band].min())
+    def input_noise(self, frequencies):
+        """Open-loop input noise density (V2/Hz) at the given frequencies, inside the simulated span only."""
+        if self.noise_hz is None:
+            raise ModelError("no OTA noise spectrum: the OTA noise cannot be left out silently")
+        frequencies = np.asarray(frequencies, float)
+        if frequencies.min() < self.noise_hz[0] or frequencies.max() > self.noise_hz[-1]:
+            raise ModelError(f"OTA noise spectrum ({self.noise_hz[0]:g} to {self.noise_hz[-1]:g} Hz) does not "
+                             f"cover {frequencies.min():g} to {frequencies.max():g} Hz")
+        return np.interp(frequencies, self.noise_hz, self.noise_v2)
+
+
+def check_spectrum(what, frequency, density):
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.shape != density.shape or frequency.ndim != 1 or frequency.size < 2:
+        raise ModelError(f"{what} is empty or its columns differ in length")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0) and np.all(np.diff(frequency) > 0)
+            and frequency[0] > 0):
+        raise ModelError(f"{what} is not finite, is negative or is not in rising frequency")
+
+
+def integral_above(frequency, density, start):
+    """Integral of a density from start to the last frequency, trapezoids in log frequency."""
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if not frequency[0] <= start < frequency[-1]:
+        raise ModelError(f"spectrum from {frequency[0]:g} to {frequency[-1]:g} Hz does not start by {start:g} Hz")
+    keep = frequency > start
+    points = np.concatenate(([start], frequency[keep]))
+    values = np.concatenate(([np.interp(start, frequency, density)], density[keep]))
+    return float(np.trapezoid(values * points, np.log(points)))
 
 
 def ideal_blocks(spec, temp_c=None):
@@ -101,6 +131,7 @@ class Circuit:
     switches: list      # (net, net, phase closed)
     source: str = "vin"
     switched: dict = dataclasses.field(default_factory=dict)    # OTA -> farads of its switched capacitors
+    quiet: set = dataclasses.field(default_factory=set)         # nets inside an OTA, taken as AC ground
 
 
 def circuit_from_network(network, unit_farads):
@@ -168,12 +199,13 @@ def split_instance(tokens):
 
 
 def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?[a-z]*", text)
+    """A SPICE value: a number, a scale factor and a unit name, the last two optional."""
+    scales = "|".join(sorted(SCALES, key=len, reverse=True))
+    units = "|".join(sorted(UNITS, key=len, reverse=True))
+    match = re.fullmatch(rf"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)({scales})?({units})?", text.lower())
     if not match:
         raise ModelError(f"cannot read the value {text!r}")
-    value = float(match.group(1))
-    return value * (1e6 if match.group(2) == "meg" else scale.get(match.group(2), 1.0))
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def capacitor_subckts(text, blocks):
@@ -193,8 +225,8 @@ def capacitor_subckts(text, blocks):
 
 
 def section_elements(elements, capacitors, blocks):
-    """Plates and switches of one section's elements, and the capacitor instances by name."""
-    plates, switches, named = [], [], {}
+    """Plates, switches and OTA nets of one section's elements, and the capacitor instances by name."""
+    plates, switches, named, quiet = [], [], {}, set()
     for tokens in elements:
         kind = tokens[0][0]
         if kind == "c":
@@ -217,7 +249,9 @@ def section_elements(elements, capacitors, blocks):
             switches.append((nodes[0], nodes[1], CLOCKS[nodes[2]]))
         elif "fet" in model and nodes[1] in CLOCKS:
             switches.append((nodes[0], nodes[2], CLOCKS[nodes[1]]))
-    return plates, switches, named
+        else:
+            quiet.update(nodes)
+    return plates, switches, named, quiet
 
 
 def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
@@ -231,12 +265,14 @@ def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
     simulated = read_subckts(Path(netlist).read_text()) if netlist else {}
     _, top = read_subckts((cells / "belowband.spice").read_text())["belowband"]
 
-    otas, plates, switches = {}, [], []
+    otas, plates, switches, quiet = {}, [], [], set()
     switched = {ota.name: 0.0 for ota in network.otas}
     phase = {ota.name: ota.phase for ota in network.otas}
     for instance in top:
         nodes, model, _ = split_instance(instance)
         if model not in SECTIONS:
+            # nets of the clock and bias blocks
+            quiet.update(nodes)
             continue
         schematic = read_subckts((cells / f"{model}.spice").read_text())[model]
         ports, elements = simulated.get(model, schematic)
@@ -247,10 +283,11 @@ def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
         def net(name, prefix=instance[0]):
             return outside.get(name, name if name in GROUNDS else f"{prefix}.{name}")
 
-        _, _, named = section_elements(schematic[1], capacitors, blocks)
-        own_plates, own_switches, _ = section_elements(elements, capacitors, blocks)
+        _, _, named, _ = section_elements(schematic[1], capacitors, blocks)
+        own_plates, own_switches, _, own_quiet = section_elements(elements, capacitors, blocks)
         plates += [(net(a), net(b), value) for a, b, value in own_plates]
         switches += [(net(a), net(b), closed) for a, b, closed in own_switches]
+        quiet |= {net(name) for name in own_quiet}
         for cap in network.caps:
             key = design.subcircuit_name(cap)
             if key not in named:
@@ -266,7 +303,7 @@ def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
             plates.append((tokens[1], tokens[2], number(tokens[3])))
     if missing := [ota.name for ota in network.otas if ota.name not in otas]:
         raise ModelError(f"no feedback capacitor found for {', '.join(missing)}")
-    return Circuit(otas, plates, switches, source="vin", switched=switched)
+    return Circuit(otas, plates, switches, source="vin", switched=switched, quiet=quiet)
 
 
 # Charge balance
@@ -309,9 +346,11 @@ class Model:
         switched = {net for a, b, _ in self.circuit.switches for net in (a, b)}
         roles = {}
         for start in {net for a, b, _ in self.circuit.plates for net in (a, b)}:
-            if start in fixed or start in GROUNDS or start not in switched:
+            if start in fixed or start in GROUNDS or start in self.circuit.quiet:
                 roles[start] = fixed.get(start)
                 continue
+            if start not in switched:
+                raise ModelError(f"net {start} holds a capacitor plate, but no switch, OTA or supply reaches it")
             seen, queue, found = {start}, [start], []
             while queue:
                 for other in closed.get(queue.pop(), []):
@@ -358,6 +397,49 @@ class Model:
                 output += value
         return output / total, total
 
+    def loads(self, name, phase):
+        """Capacitance (farads) at an OTA in a phase, by the number of switches in its path.
+
+        Returns feedback (island to own output), rest (island to anything else) and load (output
+        to anything but the island), each as {switches: farads}. The rest leaves out the OTA's own
+        input capacitance, and the load leaves out capacitance to nets inside an OTA (the Miller
+        capacitor), because a simulated OTA brings both.
+        """
+        role = self.role[phase]
+        _, island, output = self.circuit.otas[name]
+        members = self.members(name, phase)
+        inside = self.circuit.quiet - GROUNDS - set(self.island) - set(self.output) - {self.circuit.source}
+
+        def switches(net):
+            # a net that only a closed switch ties to its role
+            return int(net in role and net not in (island, output, self.circuit.source)
+                       and net not in self.island and net not in self.output and net not in GROUNDS
+                       and net not in self.circuit.quiet)
+
+        found = {"feedback": {}, "rest": {}, "load": {0: OUTPUT_LOAD if name == self.output_ota else 0.0}}
+
+        def add(kind, count, value):
+            found[kind][count] = found[kind].get(count, 0.0) + value
+
+        for a, b, value in self.plates:
+            for near, far in ((a, b), (b, a)):
+                if near in members and far not in members and not far.endswith(" input"):
+                    kind = "feedback" if role.get(far) == ("o", name) else "rest"
+                    add(kind, switches(near) + switches(far), value)
+        for a, b, value in self.circuit.plates:
+            for near, far in ((a, b), (b, a)):
+                if (role.get(near) == ("o", name) and role.get(far) != ("o", name) and far not in members
+                        and far not in inside):
+                    add("load", switches(near) + switches(far), value)
+        return found
+
+    def phase_time(self):
+        """Time each phase's switches are all closed."""
+        time = 0.5 / self.fs - self.blocks.dead_s
+        if not time > 0:
+            raise ModelError(f"the dead time ({self.blocks.dead_s:g} s) leaves no phase at {self.fs:g} Hz")
+        return time
+
     def _settling(self, name, phase):
         """Error fraction left at the end of a phase: OTA loop and, in the OTA's own phase, its switches."""
         if math.isinf(self.blocks.unity_hz) and self.blocks.switch_tau_s == 0:
@@ -366,7 +448,11 @@ class Model:
         tau = 1 / (2 * math.pi * self.blocks.unity_hz * beta)
         if phase == self.circuit.otas[name][0]:
             tau += self.blocks.switch_tau_s * self.circuit.switched.get(name, 0.0) / Blocks.SWITCH_LOAD
-        return math.exp(-(0.5 / self.fs - DEAD_TIME) / tau)
+        return math.exp(-self.phase_time() / tau)
+
+    def settling_error(self):
+        """Worst error fraction left at the end of any OTA's phase."""
+        return max(self.settle.values())
 
     def equations(self, frequency):
         """Matrix of the charge and OTA equations, and the input's column, at one frequency."""
@@ -416,8 +502,8 @@ class Model:
                 matrix[row, before[0]] += before[1] * (-error * inverse_gain / (1 - error) - beta * error / (1 - error))
         return matrix, source
 
-    def solve(self, frequencies, drive="vin"):
-        """Output of the output OTA at the end of phase 2, per unit drive.
+    def solve(self, frequencies, drive="vin", phase=2):
+        """Output of the output OTA at the end of a phase (2 unless asked), per unit drive.
 
         drive is "vin", ("charge", OTA) for a unit charge into an island in its own phase,
         ("noise", OTA) for a unit voltage in series with an OTA's input through both phases, or
@@ -433,9 +519,9 @@ class Model:
                 rhs[self.column("o", drive[1], self.circuit.otas[drive[1]][0])] = 1.0
             elif drive[0] == "noise":
                 half = np.exp(-1j * math.pi * frequency / self.fs)
-                for phase in drive[2:] or (1, 2):
-                    rhs[self.column("g", drive[1], phase)] = half if (phase == 1 and len(drive) == 2) else 1.0
-            result[position] = np.linalg.solve(matrix, rhs)[self.column("o", self.output_ota, 2)]
+                for acting in drive[2:] or (1, 2):
+                    rhs[self.column("g", drive[1], acting)] = half if (acting == 1 and len(drive) == 2) else 1.0
+            result[position] = np.linalg.solve(matrix, rhs)[self.column("o", self.output_ota, phase)]
         return result
 
     # Figures
@@ -444,9 +530,138 @@ class Model:
         return self.solve(frequencies)
 
     def held(self, frequencies):
-        """Response to the held output: the sampled one with the zero-order hold's droop."""
+        """Response of the output as a waveform, at the tone's own frequency.
+
+        With ideal OTAs it is the sampled response with the zero-order hold's droop. With a finite
+        unity frequency it comes from the output's path through each phase (see continuous).
+        """
         frequencies = np.asarray(frequencies, float)
-        return self.sampled(frequencies) * np.sinc(frequencies / self.fs)
+        if math.isinf(self.blocks.unity_hz):
+            return self.sampled(frequencies) * np.sinc(frequencies / self.fs)
+        return np.array([self.continuous(frequency)["held"] for frequency in np.atleast_1d(frequencies)])
+
+    # Paths within the phases
+
+    def _islands(self, phase):
+        """Island voltages in a phase as g = P·o + R·Q, from the charges Q and the outputs o."""
+        size = len(self.names)
+        total = np.zeros((size, size))
+        outputs = np.zeros((size, size))
+        for name in self.names:
+            row = self.index[name]
+            members = self.members(name, phase)
+            for a, b, value in self.plates:
+                for near, far in ((a, b), (b, a)):
+                    if near not in members or far in members:
+                        continue
+                    total[row, row] += value
+                    role = self.role[phase].get(far)
+                    if role is None:
+                        continue
+                    if role[0] == "o":
+                        outputs[row, self.index[role[1]]] += value
+                    elif role[0] == "g":
+                        total[row, self.index[role[1]]] -= value
+                    else:
+                        raise ModelError(f"{near} ties the input to {name}'s island in phase {phase}: "
+                                         "the paths within a phase take the input through sampled capacitors only")
+        inverse = np.linalg.inv(total)
+        return inverse @ outputs, inverse
+
+    def _charges(self, phase):
+        """Island charges of a phase from the phase before's end: Q = U·o + W·g + u·vin."""
+        size = len(self.names)
+        before = 2 if phase == 1 else 1
+        maps = {"o": np.zeros((size, size)), "g": np.zeros((size, size))}
+        source = np.zeros(size)
+        for name in self.names:
+            row = self.index[name]
+            members = self.members(name, phase)
+            for a, b, value in self.plates:
+                for near, far in ((a, b), (b, a)):
+                    if near not in members or far in members:
+                        continue
+                    for net, sign in ((near, value), (far, -value)):
+                        role = self.role[before].get(net)
+                        if role is None:
+                            continue
+                        if role[0] == "vin":
+                            source[row] += sign
+                        else:
+                            maps[role[0]][row, self.index[role[1]]] += sign
+        return maps["o"], maps["g"], source
+
+    def _phase_system(self, phase):
+        """The state [o, Q] of a phase moves as d/dt [o, Q] = K·[o, Q], each OTA as do/dt = -w_u·(g + o/A)."""
+        size = len(self.names)
+        outputs, charges = self._islands(phase)
+        rate = 2 * math.pi * self.blocks.unity_hz
+        system = np.zeros((2 * size, 2 * size))
+        system[:size, :size] = -rate * (outputs + np.eye(size) / self.blocks.gain)
+        system[:size, size:] = -rate * charges
+        return system, outputs, charges
+
+    def continuous(self, frequency):
+        """Outputs through a period of steady state for a unit input phasor, OTAs as single poles.
+
+        Phase 1 of period n runs from nT - T/2 to nT and phase 2 from nT to nT + T/2, and phasors
+        are referred to nT + T/2, as in equations(). Each island's charge is fixed through a phase, so
+        its voltage follows the outputs, and each OTA's output follows its island. Returns the
+        states at the start of each phase and "held", the output waveform's component at the
+        frequency. The phase edges are taken as instants: the dead time is left out here.
+        """
+        if math.isinf(self.blocks.unity_hz):
+            raise ModelError("the paths within a phase need a finite OTA unity frequency")
+        size, half = len(self.names), 0.5 / self.fs
+        omega = 2 * math.pi * frequency
+        back = np.exp(-1j * omega * 2 * half)
+        systems = {phase: self._phase_system(phase) for phase in (1, 2)}
+        ends = {phase: linalg.expm(systems[phase][0] * half) for phase in (1, 2)}
+        charges = {phase: self._charges(phase) for phase in (1, 2)}
+
+        # unknowns: o at the start of phase 1 (o_b of the period before, times back) is written
+        # through o_b; o_a starts phase 2; Q1 and Q2 are the phases' island charges
+        o_a, o_b, q1, q2 = (slice(k * size, (k + 1) * size) for k in range(4))
+        matrix = np.zeros((4 * size, 4 * size), complex)
+        rhs = np.zeros(4 * size, complex)
+        identity = np.eye(size)
+        end1, end2 = ends[1], ends[2]
+        # o_a = Phi1·(back·o_b) + Gamma1·Q1
+        matrix[o_a, o_a] = identity
+        matrix[o_a, o_b] = -back * end1[:size, :size]
+        matrix[o_a, q1] = -end1[:size, size:]
+        # o_b = Phi2·o_a + Gamma2·Q2
+        matrix[o_b, o_b] = identity
+        matrix[o_b, o_a] = -end2[:size, :size]
+        matrix[o_b, q2] = -end2[:size, size:]
+        # Q1 from the end of phase 2 of the period before, vin there included
+        start, gain_o, gain_g = charges[1][0], systems[2][1], systems[2][2]
+        matrix[q1, q1] = identity
+        matrix[q1, o_b] = -back * (start + charges[1][1] @ gain_o)
+        matrix[q1, q2] = -back * charges[1][1] @ gain_g
+        rhs[q1] = back * charges[1][2]
+        # Q2 from the end of phase 1, vin sampled there
+        start, gain_o, gain_g = charges[2][0], systems[1][1], systems[1][2]
+        matrix[q2, q2] = identity
+        matrix[q2, o_a] = -(start + charges[2][1] @ gain_o)
+        matrix[q2, q1] = -charges[2][1] @ gain_g
+        rhs[q2] = np.exp(-1j * omega * half) * charges[2][2]
+        solution = np.linalg.solve(matrix, rhs)
+
+        states = {1: np.concatenate([back * solution[o_b], solution[q1]]),
+                  2: np.concatenate([solution[o_a], solution[q2]])}
+        output = self.index[self.output_ota]
+        held = 0.0
+        for phase, shift in ((1, 2 * half), (2, half)):
+            # integral of exp((K - jw)t) over the phase, from the augmented exponential
+            system = systems[phase][0]
+            augmented = np.zeros((4 * size, 4 * size), complex)
+            augmented[:2 * size, :2 * size] = system - 1j * omega * np.eye(2 * size)
+            augmented[:2 * size, 2 * size:] = np.eye(2 * size)
+            integral = linalg.expm(augmented * half)[:2 * size, 2 * size:]
+            held += np.exp(1j * omega * shift) * (integral @ states[phase])[output] / (2 * half)
+        return {"held": held, "states": states, "systems": {phase: systems[phase][0] for phase in (1, 2)},
+                "sampled": solution[o_b][output]}
 
     def ripple_db(self, edge, points=1001):
         gain = 20 * np.log10(np.abs(self.sampled(np.linspace(0.0, edge, points))))
@@ -469,31 +684,60 @@ class Model:
             total += 2 * kt * self.circuit.switched[name] * (2 / self.fs) * transfer
         return total
 
+    def holds(self, name, phase):
+        """Whether the end of the phase keeps the OTA's noise: a switched capacitor on its island or
+        output opens then, or the OTA drives the filter's output, which is read as it stands."""
+        if name == self.output_ota:
+            return True
+        loads = self.loads(name, phase)
+        return any(count and farads >= 1e-18 for kind in ("rest", "load") for count, farads in loads[kind].items())
+
+    def sampled_noise(self, name, phase):
+        """Variance (V2) of an OTA's white input noise as the end of a phase samples it.
+
+        Above fs/2 it is the closed-loop noise that the switched capacitors hold in this phase,
+        referred to the OTA's input (Blocks.closed_loop). Below fs/2 the white part is the
+        open-loop input density at fs/2, and what lies above that is left to ota_density.
+        """
+        # Where nothing holds it, the island's charge and every held plate are untouched by the
+        # OTA's noise in this phase, so none of it is kept (its transfer to the output is zero).
+        if not self.holds(name, phase):
+            return 0.0
+        spectra = self.blocks.closed_loop or {}
+        if (name, phase) not in spectra:
+            raise ModelError(f"no closed-loop noise spectrum for {name} in phase {phase}")
+        frequency, density = (np.asarray(values, float) for values in spectra[(name, phase)])
+        edge = self.fs / 2
+        above = integral_above(frequency, density, edge)
+        if density[-1] * frequency[-1] > 0.01 * above:
+            raise ModelError(f"closed-loop noise of {name} in phase {phase} has not fallen off by "
+                             f"{frequency[-1]:g} Hz")
+        return above + self.blocks.input_noise([edge])[0] * edge
+
     def ota_density(self, frequencies):
         """One-sided density (V2/Hz) of the sampled output from the OTAs' input noise.
 
-        The white part is sampled at the end of each phase after a closed-loop bandwidth of
-        beta·f_unity, so its variance there, S·(pi/2)·beta·f_unity, folds flat over 0 to fs/2. What
-        lies above the white floor in band (flicker) is taken as a slow input that both phases see.
-        This is an estimate: ngspice has no periodic noise analysis.
+        The white part is sampled independently at the end of each phase (see sampled_noise) and
+        folds flat over 0 to fs/2. What lies above the input density at fs/2 in band (flicker) is
+        a slow input that both phases see. This is an estimate: ngspice has no periodic noise analysis.
         """
-        if self.blocks.noise_hz is None:
-            return np.zeros(len(frequencies))
-        white = self.blocks.white_noise()
-        excess = np.clip(np.interp(frequencies, self.blocks.noise_hz, self.blocks.noise_v2) - white, 0, None)
+        frequencies = np.asarray(frequencies, float)
+        floor = self.blocks.input_noise([self.fs / 2])[0]
+        excess = np.clip(self.blocks.input_noise(frequencies) - floor, 0, None)
         total = np.zeros(len(frequencies))
         for name in self.names:
             total += excess * np.abs(self.solve(frequencies, ("noise", name))) ** 2
             for phase in (1, 2):
-                beta, _ = self.feedback_factor(name, phase)
-                sampled = white * math.pi / 2 * beta * self.blocks.unity_hz
+                sampled = self.sampled_noise(name, phase)
                 total += sampled * (2 / self.fs) * np.abs(self.solve(frequencies, ("noise", name, phase))) ** 2
         return total
 
-    def noise_rms(self, band, points=400, ota=True):
-        """Noise of the held output in a band (V rms): kT/C and, if asked, the OTAs."""
+    def noise_rms(self, band, points=400, ktc=True, ota=True):
+        """Noise of the held output in a band (V rms): kT/C, the OTAs or both."""
         frequencies = np.linspace(*band, points)
-        density = self.ktc_density(frequencies)
+        density = np.zeros(points)
+        if ktc:
+            density = density + self.ktc_density(frequencies)
         if ota:
             density = density + self.ota_density(frequencies)
         density = density * np.sinc(frequencies / self.fs) ** 2
@@ -503,12 +747,46 @@ class Model:
         """The same circuit and blocks clocked at another sample rate (range B is half of range A)."""
         return Model(self.circuit, self.blocks, fs, self.output_ota)
 
-    def held_waveform(self, tones, start, stop, step=0.5e-6, tone_start=0.0):
-        """The held output and its source over a span, for tones of (amplitude, frequency) in steady state.
+    def held_waveform(self, tones, start, stop, step=0.5e-6, tone_start=0.0, edge_step=5e-9, edge_span=2e-6):
+        """The output and its source over a span, for tones of (amplitude, frequency) in steady state.
 
-        The tones are sines from tone_start, as the benches drive them. The output steps at the start of
-        each phase 2, from n/fs on, and holds for a period. The steps' place within the period sets the
-        phase of the fitted output, not its size.
+        The tones are sines from tone_start, as the benches drive them. With ideal OTAs the output
+        steps at the start of each phase 2, from n/fs on, and holds for a period. With a finite unity
+        frequency it follows the path of continuous(), on a grid of edge_step for edge_span after
+        each phase edge and of step after that.
+        """
+        if math.isinf(self.blocks.unity_hz):
+            return self._staircase(tones, start, stop, step, tone_start)
+        half = 0.5 / self.fs
+        offsets = np.concatenate([np.arange(0.0, min(edge_span, half), edge_step),
+                                  np.arange(min(edge_span, half), half - step / 2, step)])
+        periods = np.arange(math.floor(start * self.fs) - 1, math.ceil(stop * self.fs) + 2)
+        # phase 1 of period n starts at (n - 1/2)/fs and phase 2 at n/fs
+        starts = {1: periods / self.fs - half, 2: periods / self.fs}
+        time = np.concatenate([np.add.outer(starts[phase], offsets) for phase in (1, 2)], axis=1).ravel()
+        order = np.argsort(time, kind="stable")
+        level = np.zeros(time.size)
+        output = self.index[self.output_ota]
+        for amplitude, frequency in tones:
+            phasor = -1j * amplitude * np.exp(-2j * math.pi * frequency * tone_start)
+            found = self.continuous(frequency)
+            reference = np.exp(2j * math.pi * frequency * (periods / self.fs + half)) * phasor
+            paths = []
+            for phase in (1, 2):
+                path = np.array([(linalg.expm(found["systems"][phase] * offset) @ found["states"][phase])[output]
+                                 for offset in offsets])
+                paths.append(np.real(np.outer(reference, path)))
+            level += np.concatenate(paths, axis=1).ravel()
+        time, level = time[order], level[order]
+        keep = (time >= start - 1e-12) & (time <= stop + 1e-12)
+        time, level = time[keep], level[keep]
+        tone = sum(amplitude * np.sin(2 * math.pi * frequency * (time - tone_start)) for amplitude, frequency in tones)
+        return time, tone, level
+
+    def _staircase(self, tones, start, stop, step, tone_start):
+        """Held output of ideal OTAs: steps at the start of each phase 2 that hold for a period.
+
+        The steps' place within the period sets the phase of the fitted output, not its size.
         """
         time = np.arange(start, stop + step / 2, step)
         tone = np.zeros_like(time)

@@ -71,11 +71,13 @@ def transistor_run(work):
     return work / "vout.txt"
 
 
-def fitted(path):
-    """Gains at both tones from a waveform file, through the tone benches' fit."""
-    found = measure.measure(path, STOP_TONE[1], START, STOP, ["gain_db", "ref_gain_db"], tone_column=1,
-                            out_column=2, ref=PASS_TONE[1])
-    return found["gain_db"], found["ref_gain_db"]
+def fitted(path, drift=False):
+    """Gains at both tones from a waveform file, through the tone benches' fit, and with drift
+    their change from the millisecond before."""
+    figures = ["gain_db", "ref_gain_db"]
+    found = measure.measure(path, STOP_TONE[1], START, STOP, figures, tone_column=1, out_column=2,
+                            ref=PASS_TONE[1], drift=figures if drift else ())
+    return found
 
 
 def write_waveform(path, time, tone, vout):
@@ -97,20 +99,29 @@ def main():
     faults, notes = clocks.count_faults(time, levels)
     for note in notes:
         print(f"agreement: {note}", file=sys.stderr)
-    run_10k, run_4k = fitted(vout_file)
+    run = fitted(vout_file, drift=True)
+    run_10k, run_4k = run["gain_db"], run["ref_gain_db"]
 
+    # the model as built, and the capacitor tool's network with ideal blocks
     spec = design.read_spec(ROOT / "spec/filter.toml")
-    filter_model = model.build(spec, blocks, os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    time, tone, vout = filter_model.held_waveform([STOP_TONE, PASS_TONE], START - (STOP - START), STOP,
-                                                  tone_start=TONE_START)
-    model_file = work / "model_vout.txt"
-    write_waveform(model_file, time, tone + vdd / 2, vout + vdd / 2)
-    model_10k, model_4k = fitted(model_file)
+    ideal = model.Model(model.circuit_from_network(design.design(spec).built, design.unit_farads(spec)),
+                        model.ideal_blocks(spec), spec["fs_hz"])
+    gains = {}
+    for name, found in (("model", model.build(spec, blocks, os.environ["SIGNOFF_NETLIST"])), ("ideal", ideal)):
+        time, tone, vout = found.held_waveform([STOP_TONE, PASS_TONE], START - (STOP - START), STOP,
+                                               tone_start=TONE_START)
+        write_waveform(work / f"{name}_vout.txt", time, tone + vdd / 2, vout + vdd / 2)
+        result = fitted(work / f"{name}_vout.txt")
+        gains[name] = result["gain_db"], result["ref_gain_db"]
+    (model_10k, model_4k), (ideal_10k, ideal_4k) = gains["model"], gains["ideal"]
 
     figures = {"delta_db": abs(model_10k - run_10k), "delta_4k_db": abs(model_4k - run_4k),
-               "model_gain_10k_db": model_10k, "run_gain_10k_db": run_10k,
-               "model_gain_4k_db": model_4k, "run_gain_4k_db": run_4k, "clock_faults": faults}
+               "ideal_delta_db": abs(ideal_10k - run_10k), "ideal_delta_4k_db": abs(ideal_4k - run_4k),
+               "model_gain_10k_db": model_10k, "run_gain_10k_db": run_10k, "ideal_gain_10k_db": ideal_10k,
+               "model_gain_4k_db": model_4k, "run_gain_4k_db": run_4k, "ideal_gain_4k_db": ideal_4k,
+               "run_drift_10k_db": run["gain_drift_db"], "run_drift_4k_db": run["ref_gain_drift_db"],
+               "clock_faults": faults}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,4 +1,5 @@
-"""Flow bench: the prescaler through the stock ORFS flow for sky130hd, then timed at the slow and fast corners."""
+"""Flow bench: the prescaler's netlist through the stock ORFS flow for sky130hd, timed at three corners, and the
+self-checking testbench on the routed netlist with each corner's delays."""
 
 import argparse
 import json
@@ -9,17 +10,38 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import logic  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT_LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+NETLIST = ROOT / "build/prescaler.v"
 CORNERS = {
     "slow": KIT_LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib",
+    "slow_cold": KIT_LIB / "sky130_fd_sc_hd__ss_n40C_1v60.lib",
     "fast": KIT_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 FLOW_MINUTES = 20
 FIGURE = re.compile(r"FLOW (setup_slack_ns|hold_slack_ns) (-?\d+\.\d+)")
 VIOLATION = re.compile(r"^\s*violation type:", re.M)
+
+# A slack this large means that no path was constrained: OpenSTA's infinite
+# slack prints as 9.99e38 ns.
+MAX_SLACK_NS = 1e6
+# The report prints slacks to 1 ps, the figure to 0.1 ps.
+SLACK_AGREEMENT_NS = 0.0015
+
+# sections of the timing report written by flow/time_corner.tcl, in order
+SECTIONS = ("paths max", "paths min", "limits", "check_setup", "parasitics", "unconnected outputs", "end")
+SLACK = re.compile(r"\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)")
+LIMITS = {"max slew": "slew_violations", "max capacitance": "capacitance_violations",
+          "max fanout": "fanout_violations"}
+LIMIT_HEADER = re.compile(r"Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack")
+VIOLATOR = re.compile(r"\S+\s+.*\(VIOLATED\)")
+DRIVERS = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers?\.")
+ANTENNA = re.compile(r"\[INFO ANT-000([12])\] Found (\d+) (net|pin) violations\.")
 
 
 class BenchError(Exception):
@@ -40,6 +62,122 @@ def run(command, cwd, log, env, minutes):
     return Path(log).read_text()
 
 
+def split_sections(text, label):
+    """The report's sections by name; a missing, repeated or unknown section fails."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith("== "):
+            current = line[3:]
+            if current not in SECTIONS or current in found:
+                raise BenchError(f"{label}: unexpected section {current!r}")
+            found[current] = []
+        elif current is None:
+            if line.strip():
+                raise BenchError(f"{label}: text before the first section: {line!r}")
+        else:
+            found[current].append(line)
+    missing = [name for name in SECTIONS if name not in found]
+    if missing:
+        raise BenchError(f"{label}: no section {', '.join(missing)}")
+    return found
+
+
+def worst_slack(lines, label):
+    slacks = [float(match[1]) for line in lines if (match := SLACK.fullmatch(line))]
+    if not slacks:
+        raise BenchError(f"{label}: the report holds no path")
+    return min(slacks)
+
+
+def count_limits(lines, label):
+    counts = dict.fromkeys(LIMITS.values(), 0)
+    current = None
+    for line in lines:
+        stripped = line.strip()
+        if stripped in LIMITS:
+            current = LIMITS[stripped]
+        elif not stripped or re.fullmatch(r"-+", stripped) or LIMIT_HEADER.fullmatch(stripped):
+            continue
+        elif current and VIOLATOR.fullmatch(stripped):
+            counts[current] += 1
+        else:
+            raise BenchError(f"{label}: unparsed line in the limits: {line!r}")
+    return counts
+
+
+def count_setup_warnings(lines, label):
+    warnings = 0
+    for line in lines:
+        if line.startswith("Warning: "):
+            warnings += 1
+        elif line.strip() and not (warnings and line.startswith(" ")):
+            raise BenchError(f"{label}: unparsed line in check_setup: {line!r}")
+    return warnings
+
+
+def count_unannotated(lines, unconnected, label):
+    """Drivers whose net the SPEF did not annotate, wholly or partly. A cell
+    output that drives no net has nothing to annotate and is not counted."""
+    lists = {}
+    current = None
+    for line in lines:
+        if match := DRIVERS.fullmatch(line.strip()):
+            current = match[2]
+            if current in lists:
+                raise BenchError(f"{label}: two counts of {current} drivers")
+            lists[current] = (int(match[1]), [])
+        elif line.startswith(" ") and line.strip() and current:
+            lists[current][1].append(line.strip())
+        elif line.strip():
+            raise BenchError(f"{label}: unparsed line in the parasitic annotation: {line!r}")
+    for kind in ("unannotated", "partially unannotated"):
+        if kind not in lists:
+            raise BenchError(f"{label}: no count of {kind} drivers")
+        count, names = lists[kind]
+        if count != len(names):
+            raise BenchError(f"{label}: {count} {kind} drivers, {len(names)} listed")
+    floating = {line.strip() for line in unconnected if line.strip()}
+    unannotated = [name for name in lists["unannotated"][1] if name not in floating]
+    return len(unannotated) + lists["partially unannotated"][0]
+
+
+def parse_timing(report, log, label):
+    """Figures of one corner from flow/time_corner.tcl's report and log."""
+    sections = split_sections(report, label)
+    found = dict(FIGURE.findall(log))
+    if set(found) != {"setup_slack_ns", "hold_slack_ns"}:
+        raise BenchError(f"{label}: no slack in the log")
+    figures = {}
+    for name, section in (("setup_slack_ns", "paths max"), ("hold_slack_ns", "paths min")):
+        slack = float(found[name])
+        if abs(slack) >= MAX_SLACK_NS:
+            raise BenchError(f"{label}: {name} is {found[name]}, so no path was constrained")
+        worst = worst_slack(sections[section], f"{label} {section}")
+        if abs(worst - slack) > SLACK_AGREEMENT_NS:
+            raise BenchError(f"{label}: {name} is {slack} ns, the report's worst path {worst} ns")
+        figures[name] = slack
+    figures.update(count_limits(sections["limits"], label))
+    figures["setup_warnings"] = count_setup_warnings(sections["check_setup"], label)
+    figures["unannotated_nets"] = count_unannotated(sections["parasitics"], sections["unconnected outputs"], label)
+    if any(line.strip() for line in sections["end"]):
+        raise BenchError(f"{label}: text after the last section")
+    return figures
+
+
+def count_antennas(report, log, label):
+    """Nets that break an antenna rule: the checker's count, which its report must agree with."""
+    counts = {kind: int(number) for _, number, kind in ANTENNA.findall(log)}
+    if set(counts) != {"net", "pin"}:
+        raise BenchError(f"{label}: no antenna counts in the log")
+    listed = len(re.findall(r"^Net: \S+", report, re.M))
+    if listed != counts["net"]:
+        raise BenchError(f"{label}: {counts['net']} antenna net violations, {listed} in the report")
+    if counts["pin"] < counts["net"]:
+        raise BenchError(f"{label}: fewer antenna pin violations than net violations")
+    return counts["net"]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/flow")))
@@ -53,6 +191,15 @@ def main():
     for lib in CORNERS.values():
         if not lib.is_file():
             raise BenchError(f"Liberty {lib} is missing")
+    if not NETLIST.is_file():
+        raise BenchError(f"{NETLIST} is missing (make prescaler)")
+
+    # The flow must route the netlist of the RTL as it stands.
+    stale = 0
+    fresh = logic.synthesise(folder)
+    if logic.netlist_body(NETLIST) != logic.netlist_body(fresh):
+        print("stale: build/prescaler.v is not the synthesis of rtl/prescaler.sv (make prescaler)")
+        stale = 1
 
     # The flow runs from the run folder, and WORK_HOME keeps all it writes there.
     env = dict(os.environ, PROJECT_ROOT=str(ROOT), PDK_ROOT=str(PDK_ROOT), FLOW_HOME=str(FLOW_HOME),
@@ -62,20 +209,30 @@ def main():
         folder, folder / "flow.log", env, FLOW_MINUTES)
     results = folder / "results/sky130hd/prescaler/base"
     reports = folder / "reports/sky130hd/prescaler/base"
-    for name in ("6_final.odb", "6_final.spef"):
+    for name in ("1_2_yosys.v", "6_final.odb", "6_final.spef", "6_final.v"):
         if not (results / name).is_file():
             raise BenchError(f"the flow left no {name}")
+    if (results / "1_2_yosys.v").read_text() != NETLIST.read_text():
+        raise BenchError("the flow did not take build/prescaler.v as its netlist (SYNTH_NETLIST_FILES)")
+    flow_seconds = time.monotonic() - start
 
-    figures = []
+    # timing, limits, setup and parasitics at each corner
+    corners = {}
     for corner, lib in CORNERS.items():
+        report = folder / f"timing_{corner}.rpt"
         corner_env = dict(env, RESULTS_DIR=str(results), CORNER_LIB=str(lib), SDC=str(ROOT / "flow/prescaler.sdc"),
-                          REPORT=str(folder / f"timing_{corner}.rpt"))
+                          REPORT=str(report), SDF=str(folder / f"routed_{corner}_raw.sdf"))
         output = run(["openroad", "-no_init", "-exit", "-threads", "1", str(ROOT / "flow/time_corner.tcl")],
                      folder, folder / f"timing_{corner}.log", corner_env, 5)
-        found = dict(FIGURE.findall(output))
-        if set(found) != {"setup_slack_ns", "hold_slack_ns"}:
-            raise BenchError(f"no slack in {folder / f'timing_{corner}.log'}")
-        figures.append((corner, found))
+        if not report.is_file():
+            raise BenchError(f"no timing report at {corner}")
+        corners[corner] = parse_timing(report.read_text(), output, f"timing_{corner}")
+
+    # antennas
+    antenna_report = folder / "antennas.rpt"
+    output = run(["openroad", "-no_init", "-exit", "-threads", "1", str(ROOT / "flow/check_antennas.tcl")],
+                 folder, folder / "antennas.log", dict(env, RESULTS_DIR=str(results), REPORT=str(antenna_report)), 5)
+    antennas = count_antennas(antenna_report.read_text() if antenna_report.is_file() else "", output, "antennas")
 
     # route DRC markers of the routed design, from the report and the router's metric
     drc = reports / "5_route_drc.rpt"
@@ -88,17 +245,44 @@ def main():
         raise BenchError(f"no detailedroute__route__drc_errors in {metrics}")
     violations = max(markers, errors)
 
-    print(f"flow: {time.monotonic() - start:.0f} s, {folder}")
-    for corner, found in figures:
+    # the self-checking testbench on the routed netlist, with each corner's SDF
+    gate = folder / "prescaler_routed.v"
+    gate.write_text("`timescale 1ns / 1ps\n" + (results / "6_final.v").read_text())
+    kit = [logic.KIT_VERILOG / "primitives.v", logic.KIT_VERILOG / "sky130_fd_sc_hd.v"]
+    routed = {}
+    for corner in CORNERS:
+        label = f"routed_{corner}"
+        sdf = folder / f"{label}.sdf"
+        raw = folder / f"{label}_raw.sdf"
+        if not raw.is_file():
+            raise BenchError(f"no SDF at {corner}")
+        sdf.write_text(logic.sdf_for_icarus(raw.read_text()))
+        try:
+            routed[corner] = logic.simulate(folder, label,
+                                            [*kit, gate, *logic.TESTBENCH, logic.annotation(folder, label, sdf)],
+                                            ["-gspecify", "-ginterconnect"], ("prescaler_tb", "sdf_annotation"))
+            logic.check_delays(routed[corner], label)
+        except logic.BenchError as error:
+            raise BenchError(str(error))
+
+    print(f"flow: {flow_seconds:.0f} s, {folder}")
+    for corner, figures in corners.items():
         print(f"{corner} ({CORNERS[corner].stem}, 5 % derate):")
-        print(f"setup_slack_ns = {found['setup_slack_ns']}")
-        print(f"hold_slack_ns = {found['hold_slack_ns']}")
+        for name, value in figures.items():
+            print(f"{name} = {value}")
     print(f"violations = {violations}")
+    print(f"antenna_violations = {antennas}")
+    for corner, result in routed.items():
+        print(f"routed testbench at {corner}: {result['failures']} failed checks "
+              f"({result['near_failures']} of them with inputs near clock edges), {result['unknowns']} unknown cycles, "
+              f"{result['compared']} clocks compared, clk to clk_fs {result['delay_ps']} ps at least")
+    print(f"routed_failures = {stale + sum(result['failures'] for result in routed.values())}")
+    print(f"routed_unknowns = {sum(result['unknowns'] for result in routed.values())}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, logic.BenchError) as error:
         print(f"flow bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-"""Logic bench: the prescaler's self-checking testbench in Icarus, on the RTL and on the gate-level netlist."""
+"""Logic bench: the prescaler's self-checking testbench in Icarus, on the RTL and on the gate-level netlist, without and with cell delays."""
 
 import argparse
 import os
@@ -11,14 +11,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_VERILOG = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+KIT_LIB = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 TESTBENCH = [ROOT / "rtl/prescaler_tb.sv", ROOT / "rtl/prescaler_ref.sv"]
 RUN_MINUTES = 5
 REPORTED = 20
 
-SUMMARY = re.compile(
-    r"SUMMARY failures=(\d+) unknowns=(\d+) compared=(\d+) periods_a=(\d+) periods_b=(\d+) "
-    r"resets=(\d+) range_changes=(\d+)"
-)
+# cell delays for the gate-level runs with SDF, from the kit's slowest and fastest Liberty
+DELAY_CORNERS = {
+    "gate_slow": KIT_LIB / "sky130_fd_sc_hd__ss_n40C_1v60.lib",
+    "gate_fast": KIT_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib",
+}
+# A run with SDF whose shortest clk to clk_fs delay is below this did not
+# take the delays (the kit's dfxtp_1 alone gives 0.26 ns at ff_n40C_1v95).
+MIN_DELAY_PS = 100
+
+FIELDS = ("failures", "unknowns", "compared", "periods_a", "periods_b", "resets", "range_changes",
+          "near_trials", "near_failures", "delay_ps")
+SUMMARY = re.compile("SUMMARY " + " ".join(rf"{field}=(-?\d+)" for field in FIELDS))
 FAIL = re.compile(r"FAIL \d+ \S.*")
 UNKNOWN = re.compile(r"UNKNOWN \d+ clk_fs (= [xz]|unknown between samples)")
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\d+[munpf]?s\)")
@@ -28,7 +37,8 @@ class BenchError(Exception):
     pass
 
 
-def run(command, cwd, log, minutes=RUN_MINUTES):
+def run(command, cwd, log, minutes=RUN_MINUTES, errors=False):
+    """Run a tool; with errors, its standard error is returned after its output, to be parsed as well."""
     try:
         result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=60 * minutes)
     except FileNotFoundError:
@@ -38,7 +48,7 @@ def run(command, cwd, log, minutes=RUN_MINUTES):
     log.write_text(f"$ {' '.join(map(str, command))}\n{result.stdout}{result.stderr}")
     if result.returncode != 0:
         raise BenchError(f"{command[0]} exited with {result.returncode} (log: {log})")
-    return result.stdout
+    return result.stdout + result.stderr if errors else result.stdout
 
 
 def synthesise(folder):
@@ -57,7 +67,11 @@ def netlist_body(path):
 
 
 def parse(text, label):
-    """Read one testbench log strictly: every line must be known, and the summary must agree with it."""
+    """Read one testbench log strictly: every line must be known, and the summary must agree with it.
+
+    The testbench reports the first REPORTED failures in its near-edge section
+    and the first REPORTED outside it.
+    """
     summary = None
     fails = unknown_lines = 0
     for line in text.splitlines():
@@ -73,17 +87,74 @@ def parse(text, label):
             raise BenchError(f"{label}: unparsed line: {line!r}")
     if summary is None:
         raise BenchError(f"{label}: no summary line")
-    failures, unknowns = summary[:2]
-    if fails != min(failures, REPORTED) or unknown_lines != min(unknowns, REPORTED):
+    result = dict(zip(FIELDS, summary))
+    near, failures = result["near_failures"], result["failures"]
+    if near > failures or fails != min(failures - near, REPORTED) + min(near, REPORTED) \
+            or unknown_lines != min(result["unknowns"], REPORTED):
         raise BenchError(f"{label}: the summary does not match the reported lines")
-    return dict(zip(("failures", "unknowns", "compared", "periods_a", "periods_b", "resets", "range_changes"), summary))
+    return result
 
 
-def simulate(folder, label, sources, defines=()):
+def sdf_for_icarus(text):
+    """The SDF that OpenSTA writes, made readable for Icarus's $sdf_annotate.
+
+    Icarus takes the typical of every triple, and the header's triples have
+    none. It ignores timing checks and prints a warning for each, so they go.
+    A file with no IOPATH is refused, because it would leave every delay at zero.
+    """
+    if "(IOPATH " not in text:
+        raise BenchError("the SDF holds no cell delay")
+    text = re.sub(r"\n\s*\(TIMINGCHECK\n(?:\s+\(.*\)\n)*?\s*\)(?=\n)", "", text)
+    if "TIMINGCHECK" in text:
+        raise BenchError("a TIMINGCHECK block of the SDF was not understood")
+    return re.sub(r"\((\w+) (-?[\d.]+)::(-?[\d.]+)\)", r"(\1 \2:\2:\3)", text)
+
+
+def write_sdf(folder, label, netlist, lib):
+    """Cell delays of the unplaced netlist at one Liberty corner, written by OpenSTA.
+
+    The clear arcs of the reset flops are left out of OpenSTA's timing unless
+    enabled, and with them off it writes a zero delay for RESET_B to Q.
+    """
+    script = folder / f"{label}_sdf.tcl"
+    raw = folder / f"{label}_raw.sdf"
+    script.write_text(
+        "set sta_preset_clear_arcs_enabled 1\n"
+        f"read_liberty {lib}\n"
+        f"read_verilog {netlist}\n"
+        "link_design prescaler\n"
+        f"read_sdc {ROOT / 'flow/prescaler.sdc'}\n"
+        f"write_sdf -include_typ -digits 4 {raw}\n")
+    run(["sta", "-no_init", "-exit", str(script)], folder, folder / f"{label}_sdf.log")
+    if not raw.is_file():
+        raise BenchError(f"OpenSTA wrote no SDF (log: {folder / f'{label}_sdf.log'})")
+    sdf = folder / f"{label}.sdf"
+    sdf.write_text(sdf_for_icarus(raw.read_text()))
+    return sdf
+
+
+def annotation(folder, label, sdf):
+    """A second top module that annotates the testbench's DUT with the SDF."""
+    path = folder / f"{label}_annotate.v"
+    path.write_text("`timescale 1ns / 1ps\n"
+                    "module sdf_annotation;\n"
+                    f"  initial $sdf_annotate(\"{sdf}\", prescaler_tb.dut);\n"
+                    "endmodule\n")
+    return path
+
+
+def check_delays(result, label):
+    """A run with SDF must show the cell delays on clk_fs."""
+    if result["delay_ps"] < MIN_DELAY_PS:
+        raise BenchError(f"{label}: clk_fs follows clk by {result['delay_ps']} ps at least, "
+                         f"so the SDF delays did not act")
+
+
+def simulate(folder, label, sources, options=(), tops=("prescaler_tb",)):
     program = folder / f"{label}.vvp"
-    run(["iverilog", "-g2012", *defines, "-s", "prescaler_tb", "-o", str(program), *map(str, sources)],
+    run(["iverilog", "-g2012", *options, *(f"-s{top}" for top in tops), "-o", str(program), *map(str, sources)],
         folder, folder / f"{label}_compile.log")
-    output = run(["vvp", "-n", str(program)], folder, folder / f"{label}.log")
+    output = run(["vvp", "-n", str(program)], folder, folder / f"{label}.log", errors=True)
     return parse(output, label)
 
 
@@ -97,6 +168,9 @@ def main():
     for model in ("primitives.v", "sky130_fd_sc_hd.v"):
         if not (KIT_VERILOG / model).is_file():
             raise BenchError(f"kit model {KIT_VERILOG / model} is missing")
+    for lib in DELAY_CORNERS.values():
+        if not lib.is_file():
+            raise BenchError(f"Liberty {lib} is missing")
 
     netlist = synthesise(folder)
 
@@ -116,18 +190,26 @@ def main():
     gate.write_text("`timescale 1ns / 1ps\n" + netlist.read_text())
 
     # The testbench goes first, so its timescale also covers the RTL.
+    # The gate run has the functional models of the whole-filter runs. The
+    # runs with SDF have the kit's timing models, whose specify paths take the
+    # delays; Icarus ignores their timing checks.
+    kit = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
     results = {
         "rtl": simulate(folder, "rtl", [*TESTBENCH, ROOT / "rtl/prescaler.sv"]),
-        "gate": simulate(folder, "gate",
-                         [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", gate, *TESTBENCH],
-                         ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.001"]),
+        "gate": simulate(folder, "gate", [*kit, gate, *TESTBENCH], ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.001"]),
     }
+    for label, lib in DELAY_CORNERS.items():
+        sdf = write_sdf(folder, label, netlist, lib)
+        results[label] = simulate(folder, label, [*kit, gate, *TESTBENCH, annotation(folder, label, sdf)],
+                                  ["-gspecify", "-ginterconnect"], ("prescaler_tb", "sdf_annotation"))
+        check_delays(results[label], label)
 
     for label, result in results.items():
-        print(f"{label}: {result['failures']} failed checks, {result['unknowns']} unknown cycles, "
-              f"{result['compared']} clocks compared, {result['periods_a']} range A and "
-              f"{result['periods_b']} range B periods, {result['resets']} resets, "
-              f"{result['range_changes']} range changes")
+        print(f"{label}: {result['failures']} failed checks ({result['near_failures']} of them with inputs "
+              f"near clock edges), {result['unknowns']} unknown cycles, {result['compared']} clocks compared, "
+              f"{result['periods_a']} range A and {result['periods_b']} range B periods, {result['resets']} resets, "
+              f"{result['range_changes']} range changes, {result['near_trials']} trials near clock edges, "
+              f"clk to clk_fs {result['delay_ps']} ps at least")
     print(f"failures = {extra_failures + sum(result['failures'] for result in results.values())}")
     print(f"unknowns = {sum(result['unknowns'] for result in results.values())}")
 

@@ -3,9 +3,12 @@
 export DESIGN_NAME = prescaler
 export PLATFORM = sky130hd
 
+# The flow places and routes the netlist of scripts/synth_prescaler.ys (make
+# prescaler), the one that the whole-filter runs simulate, and skips its own
+# synthesis. VERILOG_FILES is then only a dependency.
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/prescaler.sv
+export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/prescaler.v
 export SDC_FILE = $(PROJECT_ROOT)/flow/prescaler.sdc
-export SYNTH_HDL_FRONTEND = slang
 
 # floorplan
 # The logic is 18 cells (275 um2), so the die is sized for the power straps

@@ -4,15 +4,16 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # pins
-# The clock source at the pin must have edges of 1.5 ns or less.
-set_input_transition 1.5 [all_inputs]
+# The datasheet asks for edges of 1 ns or less on every input. At 1.5 ns the
+# routed input nets reach the kit's 1.5 ns max_transition with no margin.
+set_input_transition 1.0 [all_inputs]
 set_load 0.029 [get_ports clk_fs]
 
 # asynchronous inputs
-# range and rst_n change at any time and reach only the two-flop
-# synchronisers (rst_n also their asynchronous clears), so they get a bound
-# on their delay and no hold check. The input delay only clocks the ports,
-# because the bound replaces the setup check.
+# range and rst_n change at any time. range reaches only its two-flop
+# synchroniser, and rst_n only the clear of the reset synchroniser's first
+# stage, so they get a bound on their delay and no hold check. The input
+# delay only clocks the ports, because the bound replaces the setup check.
 set_input_delay 0 -clock clk [get_ports {range rst_n}]
 set_max_delay 5 -ignore_clock_latency -from [get_ports {range rst_n}]
 set_false_path -hold -from [get_ports {range rst_n}]

@@ -12,7 +12,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 
-from belowband import measure  # noqa: E402
+from belowband import clocks, measure  # noqa: E402
 import make_decks  # noqa: E402
 
 
@@ -70,6 +70,127 @@ def swing(wave, args):
     return figures
 
 
+def psrr(wave, args):
+    tones = [args.tone, *args.ripple]
+    fitted = [*tones, *(harmonic * args.tone for harmonic in measure.HARMONICS)]
+    if len(set(fitted)) != len(fitted):
+        raise measure.MeasureError(f"ripple {args.ripple} lands on the tone or one of its harmonics")
+
+    def take(start, stop):
+        source, output = fits(wave, fitted, start, stop)
+        supply = measure.fit(*wave.vector(3), fitted, start, stop, wave.path)
+        figures = {"gain_db": gain_db(output, source, args.tone)}
+        for ripple in args.ripple:
+            if not supply.amplitude(ripple) >= measure.TONE_FLOOR:
+                raise measure.MeasureError(f"no supply ripple at {ripple:g} Hz", wave.path)
+            figures[f"psrr_{ripple:g}_db"] = 20 * math.log10(supply.amplitude(ripple) / output.amplitude(ripple))
+            figures[f"ripple_{ripple:g}_mv"] = 1e3 * supply.amplitude(ripple)
+        return figures
+
+    figures = take(args.start, args.stop)
+    earlier = take(args.start - 1e-3, args.stop - 1e-3)
+    figures["psrr_drift_db"] = max(abs(figures[name] - earlier[name]) for name in figures if name.startswith("psrr_"))
+    return figures
+
+
+RECOVERY_WINDOW = 1e-3
+RECOVERY_STEP = 50e-6
+RECOVERY_GAIN_DB = 0.01
+RECOVERY_THD_DB = -60.0
+
+
+def recovery(wave, args):
+    """Time from the event until every later 1 ms window holds its settled gain and a low THD."""
+    frequencies = [args.tone * harmonic for harmonic in (1, *measure.HARMONICS)]
+    settled_start, settled_stop = args.settled
+    if not args.event + RECOVERY_WINDOW <= settled_start < settled_stop:
+        raise measure.MeasureError("the settled window must start a window length or more after the event")
+
+    def take(start, stop):
+        source, output = fits(wave, frequencies, start, stop)
+        if not output.amplitude(args.tone) >= measure.TONE_FLOOR:
+            raise measure.MeasureError(f"no output at {args.tone:g} Hz from {start:g} s", wave.path)
+        distortion = math.sqrt(sum(output.amplitude(f) ** 2 for f in frequencies[1:]))
+        with np.errstate(divide="ignore"):
+            thd = float(20 * np.log10(distortion / output.amplitude(args.tone)))
+        return gain_db(output, source, args.tone), thd
+
+    gain, thd = take(settled_start, settled_stop)
+    if not thd < RECOVERY_THD_DB:
+        raise measure.MeasureError(f"THD of the settled window is {thd:.1f} dB, not below {RECOVERY_THD_DB:g} dB")
+    before, _ = take(settled_start - RECOVERY_WINDOW, settled_stop - RECOVERY_WINDOW)
+
+    # Walk back from the settled window; the first window that fails ends the recovery.
+    step = args.step
+    starts = args.event + step * np.arange(math.floor((settled_start - args.event) / step + 1e-9) + 1)
+    since = {"gain": 0.0, "thd": 0.0}
+    for start in starts[::-1]:
+        window_gain, window_thd = take(start, start + RECOVERY_WINDOW)
+        if abs(window_gain - gain) > RECOVERY_GAIN_DB and not since["gain"]:
+            since["gain"] = start + step - args.event
+        if not window_thd < RECOVERY_THD_DB and not since["thd"]:
+            since["thd"] = start + step - args.event
+        if since["gain"] and since["thd"]:
+            break
+    return {"recovery_ms": 1e3 * max(since.values()), "recovery_gain_ms": 1e3 * since["gain"],
+            "recovery_thd_ms": 1e3 * since["thd"], "settled_gain_db": gain, "settled_thd_db": thd,
+            "settled_gain_drift_db": gain - before}
+
+
+def reset_clocks(path, args):
+    """clock_faults of a run with rst_n asserted once more mid-run, and the restart after the release."""
+    try:
+        time, levels = clocks.read_levels(path)
+        threshold = levels["vdd"] / 2
+        resets, rising = clocks.crossings(time, levels["rst_n"], threshold)
+        falls = resets[~rising]
+        later = falls[falls > args.after]
+        if not later.size:
+            raise measure.MeasureError(f"rst_n is not asserted after {args.after:g} s", str(path))
+        asserted = later[0]
+        releases = resets[rising & (resets > asserted)]
+        if releases.size != 1 or np.any(resets > releases[0]):
+            raise measure.MeasureError("rst_n is not released exactly once after it is asserted", str(path))
+        release = releases[0]
+
+        before = time < asserted
+        after = time >= asserted
+        faults = 0
+        for keep in (before, after):
+            count, notes = clocks.count_faults(time[keep], {name: value[keep] for name, value in levels.items()})
+            faults += count
+            for note in notes:
+                print(f"tones: {note}", file=sys.stderr)
+    except clocks.ClockError as error:
+        raise measure.MeasureError(str(error)) from None
+
+    # While reset is asserted, clk_fs runs whole half periods until the
+    # synchronised reset reaches the divider, which may still start one high
+    # half period, and then stays low until the release.
+    edges, edge_rising = clocks.crossings(time, levels["clk_fs"], threshold)
+    held = (edges > asserted) & (edges < release)
+    moments = edges[held]
+    problems = []
+    if moments.size:
+        lengths = np.diff(np.concatenate((edges[edges <= asserted][-1:], moments)))
+        short = lengths < (1 - clocks.TOLERANCE) * min(clocks.HALF_PERIOD.values())
+        if short.any():
+            problems.append(f"half period of {lengths[short][0] * 1e6:.4g} us ending at "
+                            f"{moments[short][0]:.9g} s while rst_n is low")
+    if moments.size > 2:
+        problems.append(f"clk_fs moves {moments.size} times while rst_n is low")
+    if np.interp(release, time, levels["clk_fs"]) > np.interp(release, time, threshold):
+        problems.append("clk_fs is high when rst_n is released")
+    for problem in problems:
+        print(f"tones: {problem}", file=sys.stderr)
+    faults += bool(problems)
+    stop = moments[-1] - asserted if moments.size else 0.0
+    restart = edges[(edges > release) & edge_rising]
+    if not restart.size:
+        raise measure.MeasureError("clk_fs does not start again after the release", str(path))
+    return {"clock_faults": faults, "stop_us": 1e6 * stop, "restart_us": 1e6 * (restart[0] - release)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python recorded/tones.py", description=__doc__)
     parser.add_argument("--file", default="vout.txt", help="read from $SIGNOFF_DIR when relative")
@@ -88,13 +209,34 @@ def main(argv=None):
     swing_parser.add_argument("--start", type=float, required=True)
     swing_parser.add_argument("--stop", type=float, required=True)
 
+    psrr_parser = commands.add_parser("psrr", help="supply ripple at vdd against the output at its frequency")
+    psrr_parser.add_argument("--tone", type=float, required=True)
+    psrr_parser.add_argument("--ripple", type=float, action="append", required=True)
+    psrr_parser.add_argument("--start", type=float, required=True)
+    psrr_parser.add_argument("--stop", type=float, required=True)
+
+    recovery_parser = commands.add_parser("recovery", help="time from an event until the output is settled")
+    recovery_parser.add_argument("--tone", type=float, default=1000.0)
+    recovery_parser.add_argument("--event", type=float, required=True)
+    recovery_parser.add_argument("--settled", type=float, nargs=2, required=True, metavar=("START", "STOP"))
+    recovery_parser.add_argument("--step", type=float, default=RECOVERY_STEP,
+                                 help="spacing of the 1 ms windows' starts, in s")
+
+    reset_parser = commands.add_parser("reset_clocks", help="clock faults of a run with a reset mid-run")
+    reset_parser.add_argument("--after", type=float, required=True,
+                              help="the reset asserted first after this time is the mid-run one")
+
     args = parser.parse_args(argv)
     path = Path(args.file)
     if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
         path = Path(os.environ["SIGNOFF_DIR"]) / path
     try:
-        wave = measure.read_waveform(path)
-        figures = {"alias": alias, "sweep": sweep, "swing": swing}[args.command](wave, args)
+        if args.command == "reset_clocks":
+            figures = reset_clocks(path, args)
+        else:
+            wave = measure.read_waveform(path)
+            figures = {"alias": alias, "sweep": sweep, "swing": swing, "psrr": psrr,
+                       "recovery": recovery}[args.command](wave, args)
     except measure.MeasureError as error:
         print(f"tones: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,10 @@
 // The 100 kHz master clock is divided by 2 (range = 0) or by 4 (range = 1),
 // and clk_fs comes straight from a flip-flop as a 50 % square wave. The range
 // input is synchronised and takes effect only at the end of a period. An
-// asserted reset stops clk_fs low at the next half-period boundary, and once
-// run has been low for two clocks the divider is loaded to a known state.
+// asserted reset lets a high phase that has started finish and then holds
+// clk_fs low, and once run has been low for two clocks the divider is loaded
+// to a known state. Every signal that reaches the divider changes only on
+// rising clk edges.
 module prescaler (
   input  logic clk,
   input  logic rst_n,
@@ -11,28 +13,32 @@ module prescaler (
   output logic clk_fs
 );
 
-  // reset synchroniser, asynchronous assert
-  logic [1:0] reset_sync;
-  logic       run;
+  // reset synchroniser
+  // rst_n clears the first stage at once, so a pulse between two clock edges
+  // is never missed. The second stage has no clear: run must change only on
+  // clk edges, because it feeds flops without reset, and a clear racing the
+  // edge could reach some of them and not others.
+  logic run_request;
+  logic run;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+    if (!rst_n) run_request <= 1'b0;
+    else        run_request <= 1'b1;
 
-  assign run = reset_sync[1];
+  always_ff @(posedge clk)
+    run <= run_request;
 
-  // range synchroniser
+  // range synchroniser, no reset for the same reason
   logic [1:0] range_sync;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) range_sync <= 2'b00;
-    else        range_sync <= {range_sync[0], range};
+  always_ff @(posedge clk)
+    range_sync <= {range_sync[0], range};
 
   // stop detector
   // A half period is at most two clocks, so after two clocks with run low
   // clk_fs has already stopped low and the load below cuts no phase short.
-  // The load stops as soon as run is high, so the first period starts on the
-  // clock after run rises.
+  // The load stops as soon as run is high. It leaves count at 1, so the first
+  // period starts on the clock after run rises in either range.
   logic [1:0] stop;
   logic       load;
 
@@ -43,7 +49,9 @@ module prescaler (
 
   // divider
   // These flops take no asynchronous reset, because clearing clk_fs mid-phase
-  // would hand the clock generator a short phase.
+  // would hand the clock generator a short phase. A low phase that is due to
+  // end while run is low keeps count at 1, so it ends on the first clock on
+  // which run is high.
   logic range_active;
   logic count;
   logic half_end;
@@ -53,11 +61,11 @@ module prescaler (
   always_ff @(posedge clk)
     if (load) begin
       clk_fs       <= 1'b0;
-      count        <= 1'b0;
+      count        <= 1'b1;
       range_active <= range_sync[1];
     end else if (half_end) begin
       clk_fs <= run && !clk_fs;
-      count  <= 1'b0;
+      count  <= !run && !clk_fs;
       if (!clk_fs) range_active <= range_sync[1];
     end else begin
       count <= 1'b1;

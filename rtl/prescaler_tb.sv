@@ -6,6 +6,7 @@ module prescaler_tb;
   localparam real PERIOD = 10000.0;
   localparam real SETTLE = 100.0;
   localparam int  REPORTED = 20;
+  localparam int  NEAR_STEPS = 240;
 
   logic clk = 1'b0;
   logic rst_n;
@@ -21,21 +22,27 @@ module prescaler_tb;
 
   // results
   int failures = 0;
+  int near_failures = 0;
+  bit near_edges = 0;
   int unknowns = 0;
   int compared = 0;
   int periods_a = 0;
   int periods_b = 0;
   int resets = 0;
   int range_changes = 0;
+  int near_trials = 0;
   int rises = 0;
 
   function automatic bit unknown(logic value);
     return value !== 1'b0 && value !== 1'b1;
   endfunction
 
+  // the first REPORTED failures in the near-edge section and outside it
   task automatic fail(string message);
     failures++;
-    if (failures <= REPORTED) $display("FAIL %0t %s", $time, message);
+    if (near_edges) near_failures++;
+    if (near_edges ? near_failures <= REPORTED : failures - near_failures <= REPORTED)
+      $display("FAIL %0t %s", $time, message);
   endtask
 
   // input activity between samples
@@ -47,12 +54,39 @@ module prescaler_tb;
   always @(negedge rst_n) reset_flag = 1;
   always @(range) range_flag = 1;
 
+  // input history in time, for the checks on clk_fs edges
+  realtime clk_time = 0;
+  realtime range_time = 0;
+  realtime reset_time = 0;
+
+  always @(posedge clk) clk_time = $realtime;
+  always @(range) range_time = $realtime;
+  always @(rst_n) reset_time = $realtime;
+
   // phase durations on every clk_fs edge
   // Every phase must last a whole number of clock periods, at least one,
-  // which also catches a glitch between two samples.
+  // which also catches a glitch between two samples. A high phase must last
+  // exactly the half period of its range, once range has been steady for
+  // four clocks before the rise. A low phase must last as long as the high
+  // phase before it, or longer if rst_n was low during it or in the four
+  // clocks before it (the stop). These checks need no model, so they hold
+  // while the inputs move close to clock edges.
   bit      event_tracking = 0;
   bit      unknown_flag = 0;
   realtime last_edge = 0;
+  realtime delay_min = 1.0e9;
+  int      high_clocks = 0;
+  int      rise_half = 0;
+  int      fs_rises = 0;
+
+  // shortest delay from a rising clk edge to a clk_fs edge, in ps
+  function automatic int delay_ps();
+    return delay_min > 1.0e6 ? -1 : $rtoi(delay_min * 1000.0 + 0.5);
+  endfunction
+
+  function automatic bit reset_since(realtime start);
+    return !rst_n || reset_time > start;
+  endfunction
 
   always @(clk_fs) begin : phase_length
     realtime length;
@@ -61,12 +95,31 @@ module prescaler_tb;
     if (unknown(clk_fs)) begin
       if (model_known) unknown_flag = 1;
       event_tracking = 0;
+      high_clocks = 0;
+      rise_half = 0;
     end else begin
+      if ($realtime - clk_time < delay_min) delay_min = $realtime - clk_time;
       if (event_tracking) begin
         length = $realtime - last_edge;
         clocks = $rtoi(length / PERIOD + 0.5);
         if (clocks < 1 || length - clocks * PERIOD > 1.0 || clocks * PERIOD - length > 1.0)
           fail($sformatf("clk_fs phase of %0.3f ns is not a whole number of clocks", length));
+        else if (!clk_fs) begin
+          if (rise_half != 0 && clocks != rise_half)
+            fail($sformatf("high phase of %0d clocks, range %0d asks for %0d", clocks, rise_half == 2, rise_half));
+          else if (clocks > 2)
+            fail($sformatf("high phase of %0d clocks", clocks));
+          high_clocks = clocks;
+        end else if (high_clocks != 0) begin
+          if (clocks < high_clocks)
+            fail($sformatf("low phase of %0d clocks after a high phase of %0d", clocks, high_clocks));
+          else if (clocks != high_clocks && !reset_since(last_edge - 4 * PERIOD))
+            fail($sformatf("low phase of %0d clocks after a high phase of %0d, no reset", clocks, high_clocks));
+        end
+      end
+      if (clk_fs) begin
+        fs_rises++;
+        rise_half = range_time < $realtime - 4 * PERIOD ? (range ? 2 : 1) : 0;
       end
       last_edge = $realtime;
       event_tracking = model_known;
@@ -74,9 +127,12 @@ module prescaler_tb;
   end
 
   // clocked checks, SETTLE after every rising clock edge
-  // The stimulus never moves an input within 2 % of a period from a clock
-  // edge, so the inputs seen here are those that the edge saw.
+  // Outside the near-edge section the stimulus never moves an input within
+  // 2 % of a period from a clock edge, so the inputs seen here are those that
+  // the edge saw. In that section the model is not compared.
   bit prev_rst_n = 0;
+  bit low_last = 1;
+  bit low_before = 1;
   int release_edges = 0;
   int low_edges = 0;
   int range_edges = 0;
@@ -100,6 +156,8 @@ module prescaler_tb;
     range_flag = 0;
     prev_rst_n = rst_n;
 
+    low_before = low_last;
+    low_last = low_in_cycle;
     release_edges = low_in_cycle ? 0 : release_edges + 1;
     low_edges = low_in_cycle ? low_edges + 1 : 0;
     range_edges = range_in_cycle ? 0 : range_edges + 1;
@@ -116,6 +174,8 @@ module prescaler_tb;
         else if (unknowns <= REPORTED)
           $display("UNKNOWN %0t clk_fs unknown between samples", $time);
         unknown_flag = 0;
+        tracking = 0;
+      end else if (near_edges) begin
         tracking = 0;
       end else begin
         compared++;
@@ -142,8 +202,8 @@ module prescaler_tb;
         fail("high phase longer than two clocks");
       if (!level && phase == 3 && !reset_in_period)
         fail("low phase longer than two clocks without a reset");
-      if (level && low_edges >= 2)
-        fail("clk_fs still high on the second clock edge in reset");
+      if (level && low_edges >= 3)
+        fail("clk_fs still high on the third clock edge in reset");
       if (!restarted && release_edges == 4)
         fail("clk_fs did not restart within four clocks of the reset release");
       return;
@@ -163,8 +223,8 @@ module prescaler_tb;
     // a rise ends the low phase and starts a period
     else begin
       rises++;
-      if (release_edges < 2)
-        fail("clk_fs rose before the reset release was synchronised");
+      if (low_before)
+        fail("clk_fs rose on a clock edge that saw reset");
       if (high != 0) begin
         if (phase < high)
           fail($sformatf("low phase of %0d clocks after a high phase of %0d", phase, high));
@@ -214,6 +274,24 @@ module prescaler_tb;
     rst_n = 1'b1;
   endtask
 
+  // waits until offset ns from the clock edge edges + 1 clocks after the next
+  // rise of clk_fs (a negative offset is before that edge)
+  task automatic near_edge(int edges, real offset);
+    @(posedge clk_fs);
+    #(clk_time + (edges + 1) * PERIOD + offset - $realtime);
+  endtask
+
+  // -3.0 to 3.0 ns in 25 ps steps, without 0
+  function automatic real near_offset(int step);
+    return -3.0 + 0.025 * (step < NEAR_STEPS / 2 ? step : step + 1);
+  endfunction
+
+  task automatic check_restart(string what);
+    int first = fs_rises;
+    clocks(6);
+    if (fs_rises == first) fail($sformatf("clk_fs did not restart within six clocks of %s", what));
+  endtask
+
   // exactly 40 / divide rises in 40 clocks
   task automatic check_ratio(int divide);
     int first;
@@ -234,6 +312,7 @@ module prescaler_tb;
   int  action;
   real fraction;
   real length;
+  real offset;
 
   initial begin
     // power-up reset, held four clocks
@@ -317,6 +396,59 @@ module prescaler_tb;
       end
     end
 
+    // inputs within 3 ns of a clock edge
+    // With cell delays these changes land inside the flops' setup and hold
+    // windows (the clear of a dfrtp takes 1.3 ns at ss_n40C_1v60), and the netlist may see one of them an edge later than the
+    // model does, so only the checks on clk_fs edges run here. Each reset
+    // falls and rises near an edge, 1 to 3 clocks apart or as a pulse across
+    // one edge, and every other one also changes range at the release.
+    near_edges = 1;
+    for (int mode = 0; mode < 2; mode++)
+      for (int edges = 0; edges < 4; edges++)
+        for (int step = 0; step < NEAR_STEPS; step++)
+          for (int held = 0; held < 4; held++) begin
+            offset = near_offset(step);
+            set_range(mode[0]);
+            idle(6);
+            if (held == 0) begin
+              near_edge(edges, offset < 0 ? offset : -offset);
+              rst_n = 1'b0;
+              #(offset < 0 ? -2 * offset : 2 * offset);
+            end else begin
+              near_edge(edges, offset);
+              rst_n = 1'b0;
+              #(held * PERIOD);
+            end
+            rst_n = 1'b1;
+            if (step % 2) set_range(!mode[0]);
+            resets++;
+            near_trials++;
+            check_restart("a release near a clock edge");
+          end
+
+    for (int from = 0; from < 2; from++)
+      for (int edges = 0; edges < 4; edges++)
+        for (int step = 0; step < NEAR_STEPS; step++) begin
+          set_range(from[0]);
+          idle(6);
+          near_edge(edges, near_offset(step));
+          set_range(!from[0]);
+          near_trials++;
+          idle(6);
+        end
+
+    // a clean reset brings the model back in step, and the comparisons
+    // resume while it is held
+    set_range(1'b0);
+    idle(4);
+    rst_n = 1'b0;
+    resets++;
+    clocks(5);
+    near_edges = 0;
+    #(0.5 * PERIOD);
+    rst_n = 1'b1;
+    idle(12);
+
     // both ratios again after all that
     idle(12);
     set_range(1'b1);
@@ -329,18 +461,19 @@ module prescaler_tb;
     if (periods_a < 1500) fail($sformatf("only %0d range A periods checked", periods_a));
     if (periods_b < 800) fail($sformatf("only %0d range B periods checked", periods_b));
     if (resets < 150) fail($sformatf("only %0d resets", resets));
+    if (near_trials < 10 * NEAR_STEPS * 4) fail($sformatf("only %0d trials near clock edges", near_trials));
 
-    $display("SUMMARY failures=%0d unknowns=%0d compared=%0d periods_a=%0d periods_b=%0d resets=%0d range_changes=%0d",
-             failures, unknowns, compared, periods_a, periods_b, resets, range_changes);
+    $display("SUMMARY failures=%0d unknowns=%0d compared=%0d periods_a=%0d periods_b=%0d resets=%0d range_changes=%0d near_trials=%0d near_failures=%0d delay_ps=%0d",
+             failures, unknowns, compared, periods_a, periods_b, resets, range_changes, near_trials, near_failures, delay_ps());
     $finish;
   end
 
   // watchdog
   initial begin
-    #(200000 * PERIOD);
+    #(400000 * PERIOD);
     fail("watchdog: the stimulus did not finish");
-    $display("SUMMARY failures=%0d unknowns=%0d compared=%0d periods_a=%0d periods_b=%0d resets=%0d range_changes=%0d",
-             failures, unknowns, compared, periods_a, periods_b, resets, range_changes);
+    $display("SUMMARY failures=%0d unknowns=%0d compared=%0d periods_a=%0d periods_b=%0d resets=%0d range_changes=%0d near_trials=%0d near_failures=%0d delay_ps=%0d",
+             failures, unknowns, compared, periods_a, periods_b, resets, range_changes, near_trials, near_failures, delay_ps());
     $finish;
   end
 

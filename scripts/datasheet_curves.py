@@ -118,9 +118,10 @@ def noise_plot(filter_model, path):
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     sweep = read_sweep(SWEEP)
-    blocks = model_bench().run_blocks(work)
+    bench = model_bench()
+    blocks = bench.run_blocks(work)
     spec = design.read_spec(ROOT / "spec/filter.toml")
-    filter_model = model.build(spec, blocks, os.environ["SIGNOFF_NETLIST"])
+    filter_model = bench.with_loop_noise(model.build(spec, blocks, os.environ["SIGNOFF_NETLIST"]), work)
     models = {name: filter_model.at_rate(fs) for name, fs in RANGES.items()}
 
     response_plot(models, sweep, work / "response.png")

@@ -16,16 +16,24 @@ from belowband import design  # noqa: E402
 import make_decks  # noqa: E402
 
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+CORNERS = ("typical", "slow_cold", "fast_hot")
 STEPS = {
-    "convergence": ("typical", ["tone_1k", "tone_10k", "tone_b_5k",
-                                "tone_1k_tight", "tone_10k_tight", "tone_b_5k_tight"]),
-    "full_scale": ("slow_cold", ["full_5k"]),
-    "alias": ("typical", ["alias_a", "alias_b"]),
-    "sweep": ("typical", [*[f"sweep_{run}" for run in make_decks.SWEEP], "sweep_model"]),
+    "convergence": (("typical",), ["tone_1k", "tone_10k", "tone_b_5k",
+                                   "tone_1k_tight", "tone_10k_tight", "tone_b_5k_tight"]),
+    "full_scale": (("slow_cold",), ["full_5k"]),
+    "alias": (("typical",), ["alias_a", "alias_b"]),
+    "sweep": (("typical",), [*[f"sweep_{run}" for run in make_decks.SWEEP], "sweep_model"]),
+    "timing": (CORNERS, ["timing_b"]),
+    "supply": (CORNERS, ["psrr_a", "psrr_b"]),
+    "recovery": (CORNERS, ["overrange"]),
+    "events": (CORNERS, ["reset", "range_change"]),
 }
+EVENTS = {"overrange": "input back from twice full scale", "reset": "rst_n released",
+          "range_change": "range pin A to B"}
 CONVERGENCE = {"tone_1k": ("gain_db", "thd_db"), "tone_10k": ("atten_db", "ref_gain_db"),
                "tone_b_5k": ("atten_db", "ref_gain_db")}
-WHOLE_CIRCUIT = ("tone", "full", "alias", "sweep_a", "sweep_b")
+WHOLE_CIRCUIT = ("tone", "full", "alias", "sweep_a", "sweep_b", "timing", "psrr", "reset", "range",
+                 "overrange")
 
 
 class ReportError(Exception):
@@ -58,18 +66,22 @@ def read_figures(folder, bench):
     return figures
 
 
-def gather(base):
-    steps = {}
-    for step, (corner, benches) in STEPS.items():
+def gather(base, steps=STEPS):
+    """Figures of every run of every step: steps[step]["runs"][bench][corner] is a dict of figures."""
+    gathered = {}
+    for step, (corners, benches) in steps.items():
         info = read_info(base / f"{step}.info")
-        runs = {}
-        for bench in benches:
-            folder = base / step / "spec" / bench / corner
-            runs[bench] = {"figures": read_figures(folder, bench)}
+        runs = {bench: {corner: read_figures(base / step / "spec" / bench / corner, bench)
+                        for corner in corners} for bench in benches}
         log = (base / f"{step}.log").read_text(errors="replace")
         cells = [line for line in log.splitlines() if line.startswith("Not a sign-off")]
-        steps[step] = {"info": info, "corner": corner, "runs": runs, "cells": cells[-1] if cells else ""}
-    return steps
+        gathered[step] = {"info": info, "corners": corners, "runs": runs, "cells": cells[-1] if cells else ""}
+    return gathered
+
+
+def figures(steps, step, bench, corner=None):
+    data = steps[step]
+    return data["runs"][bench][corner or data["corners"][0]]
 
 
 def ideal_held(frequencies, fs):
@@ -79,15 +91,14 @@ def ideal_held(frequencies, fs):
 
 
 def sweep_rows(steps):
-    runs = steps["sweep"]["runs"]
-    model = runs["sweep_model"]["figures"]
+    model = figures(steps, "sweep", "sweep_model")
     rows = []
     for range_name, fs in make_decks.FS.items():
         tones = sorted((tone, run) for run, listed in make_decks.SWEEP.items()
                        if make_decks.sweep_range(run) == range_name for tone in listed)
         ideal = 20 * np.log10(ideal_held([tone for tone, _ in tones], fs))
         for (tone, run), ideal_db in zip(tones, ideal):
-            gain = runs[f"sweep_{run}"]["figures"][f"gain_{tone}_db"]
+            gain = figures(steps, "sweep", f"sweep_{run}")[f"gain_{tone}_db"]
             model_db = model[f"model_{range_name}_{tone}_db"]
             rows.append((range_name.upper(), tone, run, gain, float(ideal_db), model_db,
                          gain - float(ideal_db), gain - model_db))
@@ -104,53 +115,118 @@ def write_csv(path, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def report(steps, rows):
+def report(steps, rows=()):
     out = []
     for step, data in steps.items():
         info = data["info"]
         out.append(f"== {step}: {info['command']}")
         out.append(f"   start {info['start']}, commit {info['commit']}, changed: {info.get('changed', '').strip() or 'none'}, "
                    f"wall {info['wall_s']} s")
+        out.append(f"   prescaler netlist {info.get('prescaler', 'not noted')}")
         out.append(f"   {data['cells']}")
-        for bench, run in data["runs"].items():
-            shown = ", ".join(f"{name}={value:.6g}" for name, value in run["figures"].items())
-            out.append(f"   {bench} ({data['corner']}): {shown}")
+        for bench, corners in data["runs"].items():
+            for corner, run in corners.items():
+                shown = ", ".join(f"{name}={value:.6g}" for name, value in run.items())
+                out.append(f"   {bench} ({corner}): {shown}")
 
-    out.append("== convergence: tight less normal")
-    runs = steps["convergence"]["runs"]
+    if "convergence" in steps:
+        out += convergence_lines(steps)
+    if "alias" in steps and "sweep" in steps:
+        out += alias_lines(steps)
+    if rows:
+        out.append("== sweep: range, Hz, run, transistor, ideal, model, less ideal, less model (dB)")
+        for row in rows:
+            out.append(f"   {row[0]} {row[1]:6d} {row[2]} {row[3]:9.3f} {row[4]:9.3f} {row[5]:9.3f} "
+                       f"{row[6]:+7.3f} {row[7]:+7.3f}")
+    if "timing" in steps:
+        out += timing_lines(steps)
+    if "supply" in steps:
+        out += supply_lines(steps)
+    out += recovery_lines(steps)
+    return "\n".join(out)
+
+
+def convergence_lines(steps):
+    out = ["== convergence: tight less normal"]
     for bench, names in CONVERGENCE.items():
         for name in names:
-            normal = runs[bench]["figures"][name]
-            tight = runs[f"{bench}_tight"]["figures"][name]
+            normal = figures(steps, "convergence", bench)[name]
+            tight = figures(steps, "convergence", f"{bench}_tight")[name]
             out.append(f"   {bench}.{name}: normal {normal:.4f}, tight {tight:.4f}, "
                        f"difference {tight - normal:+.4f} dB")
+    return out
 
-    out.append("== alias")
-    model = steps["sweep"]["runs"]["sweep_model"]["figures"]
+
+def alias_lines(steps):
+    out = ["== alias"]
+    model = figures(steps, "sweep", "sweep_model")
     for range_name, fs in make_decks.FS.items():
-        gain = steps["alias"]["runs"][f"alias_{range_name}"]["figures"]["alias_gain_db"]
+        gain = figures(steps, "alias", f"alias_{range_name}")["alias_gain_db"]
         offset = make_decks.ALIAS_OFFSET
         ideal = 20 * math.log10(float(np.abs(design.response(
             design.design(design.read_spec(ROOT / "spec/filter.toml")).built, [fs - offset], fs)[0]))
             * np.sinc(offset / fs))
         out.append(f"   range {range_name.upper()}: {gain:.3f} dB, ideal {ideal:.3f} dB, "
                    f"model {model[f'model_{range_name}_alias_db']:.3f} dB")
+    return out
 
-    out.append("== sweep: range, Hz, run, transistor, ideal, model, less ideal, less model (dB)")
-    for row in rows:
-        out.append(f"   {row[0]} {row[1]:6d} {row[2]} {row[3]:9.3f} {row[4]:9.3f} {row[5]:9.3f} "
-                   f"{row[6]:+7.3f} {row[7]:+7.3f}")
-    return "\n".join(out)
+
+def by_corner(steps, step, bench, name, form):
+    return ", ".join(f"{corner} {form.format(figures(steps, step, bench, corner)[name])}"
+                     for corner in steps[step]["corners"])
+
+
+def timing_lines(steps):
+    out = ["== output timing, range B"]
+    for name, form in (("settle_p1_us", "{:.2f} us"), ("settle_p2_us", "{:.2f} us"), ("kick_mv", "{:.0f} mV"),
+                       ("sampled_thd_db", "{:.1f} dB"), ("thd_db", "{:.1f} dB")):
+        out.append(f"   {name}: {by_corner(steps, 'timing', 'timing_b', name, form)}")
+    return out
+
+
+def supply_lines(steps):
+    out = ["== supply rejection"]
+    for bench in steps["supply"]["runs"]:
+        names = [name for name in figures(steps, "supply", bench) if re.fullmatch(r"psrr_\d+_db", name)]
+        if not names:
+            raise ReportError(f"{bench}: no PSRR figure")
+        for name in names:
+            out.append(f"   {bench} {name}: {by_corner(steps, 'supply', bench, name, '{:.1f} dB')}")
+    return out
+
+
+def recovery_lines(steps):
+    out = []
+    for step in ("recovery", "events"):
+        if step not in steps:
+            continue
+        for bench in steps[step]["runs"]:
+            out.append(f"== recovery, {EVENTS[bench]}: {by_corner(steps, step, bench, 'recovery_ms', '{:.2f} ms')}")
+            if bench == "reset":
+                out.append(f"   restart after the release: {by_corner(steps, step, bench, 'restart_us', '{:.1f} us')}")
+    return out
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python scripts/recorded_report.py", description=__doc__)
     parser.add_argument("base", type=Path, help="folder of the recorded runs (build/recorded)")
     parser.add_argument("--csv", type=Path, help="sweep table to write (doc/sweep.csv)")
+    parser.add_argument("--steps", help="comma-separated steps to report instead of all; "
+                                        "the sweep table needs the sweep step")
     args = parser.parse_args(argv)
     try:
-        steps = gather(args.base)
-        rows = sweep_rows(steps)
+        chosen = STEPS
+        if args.steps:
+            names = [name.strip() for name in args.steps.split(",") if name.strip()]
+            unknown = [name for name in names if name not in STEPS]
+            if unknown or not names:
+                raise ReportError(f"unknown step {', '.join(unknown) or '(none given)'}; "
+                                  f"known: {', '.join(STEPS)}")
+            chosen = {name: STEPS[name] for name in names}
+        if args.csv and "sweep" not in chosen:
+            raise ReportError("--csv needs the sweep step")
+        steps = gather(args.base, chosen)
+        rows = sweep_rows(steps) if "sweep" in steps else []
     except KeyError as error:
         print(f"recorded_report: figure {error} was not printed", file=sys.stderr)
         return 1

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def load(name):
@@ -14,17 +15,22 @@ def load(name):
 
 
 logic = load("logic")
-flow = load("flow")
 
-SUMMARY = "SUMMARY failures={} unknowns={} compared=9986 periods_a=1774 periods_b=983 resets=197 range_changes=730"
-FINISH = "/work/main/rtl/prescaler_tb.sv:332: $finish called at 99875200000 (1ps)"
+SUMMARY = ("SUMMARY failures={} unknowns={} compared=9997 periods_a=1792 periods_b=980 resets=7878 "
+           "range_changes=12248 near_trials=9600 near_failures={} delay_ps=725")
+FINISH = "/work/main/rtl/prescaler_tb.sv:468: $finish called at 1716705200000 (1ps)"
+
+
+def summary(failures, unknowns, near=0):
+    return SUMMARY.format(failures, unknowns, near)
 
 
 def test_clean_log():
-    result = logic.parse("\n".join([SUMMARY.format(0, 0), FINISH]), "rtl")
+    result = logic.parse("\n".join([summary(0, 0), FINISH]), "rtl")
     assert result["failures"] == 0
     assert result["unknowns"] == 0
-    assert result["compared"] == 9986
+    assert result["compared"] == 9997
+    assert result["delay_ps"] == 725
 
 
 def test_failures_and_unknowns():
@@ -32,7 +38,7 @@ def test_failures_and_unknowns():
         "FAIL 565100000 clk_fs = 0, the model has 1",
         "UNKNOWN 25100000 clk_fs = x",
         "UNKNOWN 35100000 clk_fs unknown between samples",
-        SUMMARY.format(1, 2),
+        summary(1, 2),
         FINISH,
     ]
     result = logic.parse("\n".join(lines), "gate")
@@ -41,36 +47,61 @@ def test_failures_and_unknowns():
 
 def test_reported_lines_are_capped():
     lines = [f"FAIL {index} high phase of 1 clocks" for index in range(logic.REPORTED)]
-    result = logic.parse("\n".join([*lines, SUMMARY.format(500, 0), FINISH]), "rtl")
+    result = logic.parse("\n".join([*lines, summary(500, 0), FINISH]), "rtl")
     assert result["failures"] == 500
+
+
+def test_near_edge_failures_are_reported_apart():
+    # up to REPORTED lines outside the near-edge section and REPORTED inside it
+    lines = [f"FAIL {index} clk_fs = 0, the model has 1" for index in range(3)]
+    lines += [f"FAIL {100 + index} high phase of 1 clocks, range 1 asks for 2" for index in range(logic.REPORTED)]
+    result = logic.parse("\n".join([*lines, summary(123, 0, 120), FINISH]), "gate_slow")
+    assert (result["failures"], result["near_failures"]) == (123, 120)
 
 
 @pytest.mark.parametrize("text", [
     FINISH,
-    SUMMARY.format(0, 0) + "\n" + SUMMARY.format(0, 0),
-    SUMMARY.format(0, 0) + "\nVCD info: dumpfile waves.vcd opened for output.",
-    SUMMARY.format(1, 0),
-    "FAIL 5 a failure\n" + SUMMARY.format(0, 0),
-    "UNKNOWN 5 clk_fs = 1\n" + SUMMARY.format(0, 1),
+    summary(0, 0) + "\n" + summary(0, 0),
+    summary(0, 0) + "\nVCD info: dumpfile waves.vcd opened for output.",
+    summary(1, 0),
+    "FAIL 5 a failure\n" + summary(0, 0),
+    "UNKNOWN 5 clk_fs = 1\n" + summary(0, 1),
+    "FAIL 5 a failure\n" + summary(1, 0, 2),
+    "SDF ERROR: prescaler.sdf:9: Chosen value not defined.\n" + summary(0, 0),
+    "SDF WARNING: prescaler.sdf:252: TIMINGCHECK not supported.\n" + summary(0, 0),
+    summary(0, 0).replace(" delay_ps=725", ""),
 ])
 def test_bad_logs_fail(text):
     with pytest.raises(logic.BenchError):
         logic.parse(text, "rtl")
 
 
-def test_route_report_markers():
-    report = """\
-violation type: Short
-    srcs: net1 net2
-    bbox = ( 1.0, 2.0 ) - ( 1.5, 2.1 ) on Layer met1
-violation type: Metal Spacing
-    srcs: net3
-    bbox = ( 4.0, 2.0 ) - ( 4.5, 2.1 ) on Layer met2
-"""
-    assert len(flow.VIOLATION.findall(report)) == 2
-    assert len(flow.VIOLATION.findall("")) == 0
+def test_sdf_for_icarus():
+    # known answer: OpenSTA's SDF of one reset flop, with its header triples
+    # and its timing checks
+    text = logic.sdf_for_icarus((CASES / "logic_opensta.sdf").read_text())
+    assert "TIMINGCHECK" not in text and "REMOVAL" not in text
+    assert "(VOLTAGE 1.600:1.600:1.600)" in text
+    assert "(TEMPERATURE -40.000:-40.000:-40.000)" in text
+    assert "(IOPATH CLK Q (0.6053:0.6053:0.6053) (0.7011:0.7011:0.7011))" in text
+    assert "(IOPATH RESET_B Q () (1.2918:1.2918:1.2918))" in text
+    assert text.count("(") == text.count(")")
 
 
-def test_slack_lines():
-    output = "[INFO ORD-0030] Using 1 thread(s).\nFLOW setup_slack_ns 3.9997\nFLOW hold_slack_ns -0.0123\n"
-    assert dict(flow.FIGURE.findall(output)) == {"setup_slack_ns": "3.9997", "hold_slack_ns": "-0.0123"}
+@pytest.mark.parametrize("change", [
+    # no delay at all
+    lambda text: text.replace("IOPATH", "COND"),
+    # a timing check block in a layout that the cleanup does not know
+    lambda text: text.replace("  (TIMINGCHECK\n", "  (TIMINGCHECK "),
+])
+def test_bad_sdf_fails(change):
+    with pytest.raises(logic.BenchError):
+        logic.sdf_for_icarus(change((CASES / "logic_opensta.sdf").read_text()))
+
+
+def test_delays_must_act():
+    result = logic.parse("\n".join([summary(0, 0), FINISH]), "gate_slow")
+    logic.check_delays(result, "gate_slow")
+    result["delay_ps"] = 1
+    with pytest.raises(logic.BenchError):
+        logic.check_delays(result, "gate_slow")

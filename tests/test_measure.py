@@ -452,3 +452,306 @@ def test_command_prints_drift(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert list(lines) == ["gain_db", "gain_drift_db"]
     assert abs(float(lines["gain_drift_db"]) - 6.0206) < 1e-3
+
+
+# Output timing against clk_fs
+
+
+TIMING = ["kick_mv", "settle_p1_us", "settle_p2_us", "settle_us"]
+VREF = 0.9
+BAND = 0.8e-3
+
+
+def clock_levels(time, first_rise=5e-6, fs=FS, edge=1e-9):
+    """clk_fs of a run: rising at first_rise + k/fs, falling half a period later.
+
+    Each edge is a ramp of 1 ns centred on its nominal time.
+    """
+    since = (time - first_rise + edge / 2) % (1 / fs)
+    rise = np.clip(since / edge, 0, 1)
+    fall = np.clip((since - 0.5 / fs) / edge, 0, 1)
+    return 1.8 * (rise - fall)
+
+
+def edge_times(first_rise, stop, fs=FS):
+    rises = first_rise + np.arange(-2, round(stop * fs) + 2) / fs
+    return rises, rises + 0.5 / fs
+
+
+def write_clocks(path, time, clk_fs):
+    ones = np.full_like(time, 1.8)
+    return write_wrdata(path, time, clk_fs, ones, np.zeros_like(time), ones)
+
+
+def timed_run(tmp_path, kick_tau, step_tau, kick_gain=0.25, delay=50e-9, stop=1.2e-3,
+              phase1=None, phase2=None):
+    """Held 1 kHz output with a kick after every rising clk_fs edge and a step after every falling one.
+
+    The phase-2 half of period k settles to phase2[k] with step_tau; the phase-1 half
+    after it holds phase1[k] and jumps to phase1[k] + kick_gain (phase1[k] - VREF)
+    delay after the edge, then decays with kick_tau. Returns the file paths and the
+    kicks and steps of the half periods that lie inside 3e-4 s to stop.
+    """
+    first_rise = 5e-6
+    rises, falls = edge_times(first_rise, stop)
+    count = rises.size
+    moments = rises - 2e-6
+    signal = lambda t: VREF + 0.4 * np.sin(2 * np.pi * 1e3 * t)
+    if phase2 is None:
+        phase2 = signal(moments)
+    if phase1 is None:
+        phase1 = phase2
+
+    # every edge gets its own dense points, the rest a coarse grid
+    grid = [np.arange(0, stop, 0.2e-6)]
+    for edge in np.concatenate((rises, falls)):
+        grid.append(edge + np.array([-0.5e-9, 0.0, 0.5e-9, delay - 1e-12, delay]))
+        grid.append(edge + np.geomspace(1e-10, 9.9e-6, 300))
+    time = np.unique(np.round(np.clip(np.concatenate(grid), 0, stop), 15))
+
+    value = np.empty_like(time)
+    kicks, steps = [], []
+    for k in range(count - 1):
+        # phase 2 after falls[k]: from the level held before to phase2[k]
+        before = phase1[k - 1] if k else phase2[0]
+        inside = (time >= falls[k]) & (time < rises[k + 1])
+        value[inside] = phase2[k] + (before - phase2[k]) * np.exp(-(time[inside] - falls[k]) / step_tau)
+        if falls[k] >= 3e-4 and rises[k + 1] <= stop:
+            steps.append(before - phase2[k])
+
+        # phase 1 after rises[k + 1]: held, then a kick at delay
+        kick = kick_gain * (phase1[k] - VREF)
+        inside = (time >= rises[k + 1]) & (time < falls[k + 1])
+        # The times are rounded to 1 fs, so the kick's own point may sit a hair early.
+        late = time[inside] - rises[k + 1] - delay
+        value[inside] = np.where(late < -1e-13, phase2[k],
+                                 phase1[k] + kick * np.exp(-np.maximum(late, 0) / kick_tau))
+        if rises[k + 1] >= 3e-4 and falls[k + 1] <= stop:
+            kicks.append(kick)
+    value[time < falls[0]] = phase2[0]
+
+    wave = write_wrdata(tmp_path / "vout.txt", time, signal(time), value)
+    clocks = write_clocks(tmp_path / "clocks.txt", time, clock_levels(time, first_rise))
+    return wave, clocks, np.array(kicks), np.array(steps)
+
+
+def timed(wave, clocks, figures=TIMING, start=3e-4, stop=1.2e-3, **extra):
+    options = {"clock_path": clocks, "fs": FS, "full_scale": 0.8, "valid_after": 2e-6} | extra
+    return measure(wave, 1e3, start, stop, figures, tone_column=1, out_column=2, **options)
+
+
+@pytest.mark.parametrize("kick_tau, step_tau", [(0.2e-6, 0.3e-6), (0.3e-6, 0.2e-6)])
+def test_settling_after_each_edge_in_both_orders(tmp_path, kick_tau, step_tau):
+    wave, clocks, kicks, steps = timed_run(tmp_path, kick_tau, step_tau)
+
+    figures = timed(wave, clocks)
+
+    # an exponential from x leaves the band at tau ln(x / band)
+    after_rise = 50e-9 + kick_tau * math.log(np.abs(kicks).max() / BAND)
+    after_fall = step_tau * math.log(np.abs(steps).max() / BAND)
+    assert figures["settle_p1_us"] == pytest.approx(1e6 * after_rise, rel=5e-3)
+    assert figures["settle_p2_us"] == pytest.approx(1e6 * after_fall, rel=5e-3)
+    assert figures["settle_us"] == pytest.approx(1e6 * max(after_rise, after_fall), rel=5e-3)
+    assert figures["kick_mv"] == pytest.approx(1e3 * np.abs(kicks).max(), rel=1e-3)
+
+
+@pytest.mark.parametrize("kick_gain", [0.05, 0.5])
+def test_kick_is_taken_after_the_rising_edge_only(tmp_path, kick_gain):
+    # The phase-2 steps reach about 50 mV. A 20 mV kick must not read as the
+    # step, and a 200 mV kick must not be lost behind it.
+    wave, clocks, kicks, steps = timed_run(tmp_path, 0.2e-6, 0.2e-6, kick_gain=kick_gain)
+
+    figures = timed(wave, clocks, ["kick_mv"])
+
+    assert figures["kick_mv"] == pytest.approx(1e3 * np.abs(kicks).max(), rel=1e-3)
+    assert (figures["kick_mv"] < 1e3 * np.abs(steps).max()) == (kick_gain < 0.1)
+
+
+def test_no_kick_and_no_step_settle_at_the_edge(tmp_path):
+    flat = np.full(200, VREF + 0.1)
+    wave, clocks, *_ = timed_run(tmp_path, 0.2e-6, 0.2e-6, kick_gain=0.0, phase1=flat, phase2=flat)
+
+    figures = timed(wave, clocks)
+
+    assert figures == {"kick_mv": 0.0, "settle_p1_us": 0.0, "settle_p2_us": 0.0, "settle_us": 0.0}
+
+
+def test_settling_band_is_a_thousandth_of_full_scale(tmp_path):
+    wave, clocks, kicks, _ = timed_run(tmp_path, 0.2e-6, 0.1e-6)
+
+    wide = timed(wave, clocks, ["settle_p1_us"], full_scale=1.6)
+
+    expected = 50e-9 + 0.2e-6 * math.log(np.abs(kicks).max() / 1.6e-3)
+    assert wide["settle_p1_us"] == pytest.approx(1e6 * expected, rel=5e-3)
+
+
+def held_harmonics(moments, second, third):
+    angle = 2 * np.pi * 1e3 * moments
+    return VREF + 0.4 * np.sin(angle) + second * np.sin(2 * angle + 0.3) + third * np.sin(3 * angle)
+
+
+@pytest.mark.parametrize("first, second", [((4e-4, 0.0), (0.0, 4e-3)), ((0.0, 4e-3), (4e-4, 0.0))])
+def test_sampled_thd_is_the_worse_half_in_both_orders(tmp_path, first, second):
+    # Each half holds its own staircase: phase 2 the first set of harmonics,
+    # phase 1 the second. The kick has decayed well before 2 us.
+    rises, _ = edge_times(5e-6, 1.2e-3)
+    moments = rises - 2e-6
+    phase2 = held_harmonics(moments, *first)
+    phase1 = held_harmonics(moments, *second)
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6, phase1=phase1, phase2=phase2)
+
+    figures = timed(wave, clocks, ["sampled_thd_db"], start=2e-4, stop=1.2e-3)
+
+    worst = max(20 * math.log10(math.hypot(*first) / 0.4), 20 * math.log10(math.hypot(*second) / 0.4))
+    assert worst == pytest.approx(-40.0, abs=1e-6)
+    assert figures["sampled_thd_db"] == pytest.approx(worst, abs=0.01)
+
+
+def test_sampled_thd_keeps_out_of_the_kick(tmp_path):
+    # The kick is half the held value's distance from vref, so it carries no
+    # harmonics but moves the fundamental. A kick squared by the signal would
+    # do the same to the harmonics, so we add a second harmonic to it directly.
+    rises, _ = edge_times(5e-6, 1.2e-3)
+    held = held_harmonics(rises - 2e-6, 4e-4, 0.0)
+    wave, clocks, kicks, _ = timed_run(tmp_path, 0.3e-6, 0.1e-6, kick_gain=0.5,
+                                       phase1=held, phase2=held)
+    data = np.loadtxt(wave)
+    time, value = data[:, 2], data[:, 3]
+    rises_in = rises[(rises >= 0) & (rises < 1.2e-3)]
+    for rise in rises_in:
+        inside = (time >= rise) & (time < rise + 1.5e-6)
+        value[inside] += 0.05 * np.cos(2 * np.pi * 2e3 * time[inside])
+    write_wrdata(wave, time, data[:, 1], value)
+
+    clean = timed(wave, clocks, ["sampled_thd_db"], start=2e-4, stop=1.2e-3)
+    early = timed(wave, clocks, ["sampled_thd_db"], start=2e-4, stop=1.2e-3, valid_after=0.0)
+
+    assert clean["sampled_thd_db"] == pytest.approx(20 * math.log10(4e-4 / 0.4), abs=0.01)
+    assert early["sampled_thd_db"] > -25
+
+
+def test_sampled_thd_of_a_pure_staircase_is_deep(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6)
+
+    figures = timed(wave, clocks, ["sampled_thd_db"], start=2e-4, stop=1.2e-3)
+
+    assert figures["sampled_thd_db"] < -200
+
+
+def test_sampled_thd_needs_whole_tone_periods(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6)
+
+    with pytest.raises(MeasureError, match="not a whole number"):
+        timed(wave, clocks, ["sampled_thd_db"], start=3e-4, stop=1.2e-3)
+
+
+def test_sampled_thd_refuses_a_missing_clock_edge(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6)
+    data = np.loadtxt(clocks)
+    time = data[:, 0]
+    clk_fs = data[:, 1]
+    clk_fs[(time > 0.6e-3) & (time < 0.6e-3 + 20e-6)] = 1.8
+    write_clocks(clocks, time, clk_fs)
+
+    with pytest.raises(MeasureError, match="lasts"):
+        timed(wave, clocks, ["sampled_thd_db"], start=2e-4, stop=1.2e-3)
+
+
+def test_timing_refuses_a_stopped_clock(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6)
+    data = np.loadtxt(clocks)
+    write_clocks(clocks, data[:, 0], np.zeros_like(data[:, 0]))
+
+    with pytest.raises(MeasureError, match="no whole half period"):
+        timed(wave, clocks)
+    with pytest.raises(MeasureError, match="fewer than"):
+        timed(wave, clocks, ["sampled_thd_db"], start=2e-4, stop=1.2e-3)
+
+
+def test_timing_refuses_a_garbled_or_missing_clocks_file(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6)
+    lines = clocks.read_text().splitlines(keepends=True)
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    clocks.write_text("".join(lines))
+
+    with pytest.raises(MeasureError, match="not a number"):
+        timed(wave, clocks)
+    with pytest.raises(MeasureError, match="no such clocks file"):
+        timed(wave, tmp_path / "absent.txt")
+
+    lines[40] = " 1.0e-06 1.8 1.0e-06 1.8\n"
+    clocks.write_text("".join(lines))
+    with pytest.raises(MeasureError, match="4 fields, expected 8"):
+        timed(wave, clocks)
+
+
+def test_timing_refuses_missing_settings(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6)
+
+    with pytest.raises(MeasureError, match="--clock-file"):
+        timed(wave, None)
+    with pytest.raises(MeasureError, match="--full-scale"):
+        timed(wave, clocks, full_scale=None)
+    with pytest.raises(MeasureError, match="--valid-after"):
+        timed(wave, clocks, ["sampled_thd_db"], valid_after=None)
+    with pytest.raises(MeasureError, match="no drift"):
+        timed(wave, clocks, ["kick_mv"], drift=["kick_mv"])
+    with pytest.raises(MeasureError, match="no sample instant"):
+        timed(wave, clocks, ["sampled_thd_db"], start=2e-4, stop=1.2e-3, valid_after=10e-6)
+
+
+def test_timing_refuses_a_window_past_the_data(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.1e-6, 0.1e-6)
+    data = np.loadtxt(wave)
+    keep = data[:, 0] < 0.9e-3
+    write_wrdata(wave, data[keep, 0], data[keep, 1], data[keep, 3])
+
+    with pytest.raises(MeasureError, match="outside the data"):
+        timed(wave, clocks)
+
+
+def test_command_prints_timing_figures_in_order(tmp_path):
+    wave, clocks, kicks, _ = timed_run(tmp_path, 0.2e-6, 0.3e-6)
+
+    result = subprocess.run(
+        [sys.executable, "-m", "belowband.measure", "--file", str(wave), "--clock-file",
+         str(clocks), "--tone-column", "1", "--out-column", "2", "--freq", "1000",
+         "--fs", "50000", "--start", "2e-4", "--stop", "1.2e-3", "--full-scale", "0.8",
+         "--valid-after", "2e-6", "--figures", "gain_db,kick_mv,sampled_thd_db,settle_us"],
+        capture_output=True, text=True, cwd=ROOT)
+
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(lines) == ["gain_db", "kick_mv", "sampled_thd_db", "settle_us"]
+
+
+def test_command_fails_on_a_missing_clocks_file(tmp_path):
+    wave, clocks, *_ = timed_run(tmp_path, 0.2e-6, 0.3e-6)
+
+    result = subprocess.run(
+        [sys.executable, "-m", "belowband.measure", "--file", str(wave), "--clock-file",
+         str(tmp_path / "absent.txt"), "--out-column", "2", "--freq", "1000",
+         "--fs", "50000", "--start", "2e-4", "--stop", "1.2e-3", "--full-scale", "0.8",
+         "--figures", "settle_us"],
+        capture_output=True, text=True, cwd=ROOT)
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no such clocks file" in result.stderr
+
+
+def test_ngspice_held_rc_output():
+    # tests/cases/output_rc_hold.sp: tau 0.3 us, largest kick pulse 0.3 V,
+    # largest step 70 mV; the half periods from 25 to 75 us lie in the window
+    tau = 0.3e-6
+    kick = 0.3 * (1 - math.exp(-1))
+
+    figures = measure(CASES / "output_rc_hold.txt", 50e3, 20e-6, 80e-6, TIMING, out_column=2,
+                      clock_path=CASES / "output_rc_hold_clocks.txt", fs=FS, full_scale=0.8)
+
+    after_rise = 350e-9 + tau * math.log(kick / BAND)
+    after_fall = 50e-9 + tau * math.log(0.07 / BAND)
+    assert figures["kick_mv"] == pytest.approx(1e3 * kick, rel=5e-3)
+    assert figures["settle_p1_us"] == pytest.approx(1e6 * after_rise, rel=0.01)
+    assert figures["settle_p2_us"] == pytest.approx(1e6 * after_fall, rel=0.01)
+    assert figures["settle_us"] == figures["settle_p1_us"]

@@ -163,7 +163,7 @@ def test_missing_block_figure_raises(tmp_path):
     noise = tmp_path / "noise.txt"
     noise.write_text("1 1e-8\n10 1e-8\n")
     figures = {"gain_db": 80, "input_f": 1e-12, "mim_small": 2.06e-13, "mim_large": 3.22e-12,
-               "unity_hz": 2e6, "injected_c": 0.0, "switch_tau_s": 1e-8}
+               "unity_hz": 2e6, "injected_c": 0.0, "switch_tau_s": 1e-8, "switch_fast_tau_s": 5e-9}
     assert model_bench.blocks_from(figures, noise, 27.0).mim_dw == pytest.approx(0.15, abs=0.01)
     with pytest.raises(model_bench.BenchError):
         model_bench.blocks_from({k: v for k, v in figures.items() if k != "unity_hz"}, noise, 27.0)
@@ -196,3 +196,28 @@ def test_floating_plate_raises(built, spec):
     circuit.switches = [switch for switch in circuit.switches if not (switch[0].startswith("b2b.cw.") and switch[2] == 1)]
     with pytest.raises(model.ModelError):
         model.Model(circuit, model.ideal_blocks(spec), FS)
+
+
+def test_plate_that_no_switch_reaches_raises(spec, tmp_path):
+    """b2b's coupling capacitor with both its bottom-plate switches taken out of the high-Q schematic."""
+    cells = tmp_path / "cells"
+    shutil.copytree(ROOT / "cells", cells)
+    text = (cells / "biquad_highq.spice").read_text()
+    kept = [line for line in text.splitlines() if not line.startswith(("xbw1 ", "xbw2 "))]
+    assert len(kept) == len(text.splitlines()) - 2
+    (cells / "biquad_highq.spice").write_text("\n".join(kept) + "\n")
+    with pytest.raises(model.ModelError, match="bbw"):
+        model.build(spec, model.ideal_blocks(spec), root=tmp_path)
+
+
+@pytest.mark.parametrize("text, value", [("15.7", 15.7), ("15.7u", 15.7e-6), ("2meg", 2e6), ("1g", 1e9),
+                                         ("1.5pf", 1.5e-12), ("10f", 1e-14), ("3e-15", 3e-15), ("-2.5k", -2500.0),
+                                         ("1.2E-3", 1.2e-3)])
+def test_spice_values(text, value):
+    assert model.number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["w=15.7u", "15.7w", "15.7um", "1.2.3", "4x", "{2*w}", ""])
+def test_unreadable_values_raise(text):
+    with pytest.raises(model.ModelError):
+        model.number(text)

@@ -72,9 +72,9 @@ check: test signoff
 	@cat signoff/pending
 
 # the whole filter at the typical corner, range A
-# Both runs go side by side and print nothing until they end, about five minutes on 8 cores.
+# Both runs go side by side and print nothing until they end, about five and a half minutes on 8 cores.
 typical: all
-	@echo "== tone_1k and tone_10k at typical, about five minutes"
+	@echo "== tone_1k and tone_10k at typical, about five and a half minutes"
 	$(SIGNOFF) sim signoff/belowband.toml tone_1k tone_10k --corner typical --samples 0 -j 2
 
 # block benches and tone_1k at the crossings, outside CI

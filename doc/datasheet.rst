@@ -45,8 +45,8 @@ vout    output     filtered signal around vref, held for a whole period
 vref    input      mid-rail reference, vdd/2, decoupled with 10 nF
 ibias   input      bias current, 10 uA into the bias diode
 clk     input      100 kHz master clock, rail to rail, edges of 1 ns or less
-range   input      0 selects range A (clk/2), 1 selects range B (clk/4)
-rst_n   input      active-low reset of the prescaler
+range   input      0 selects range A (clk/2), 1 selects range B (clk/4), 1 ns edges
+rst_n   input      active-low reset of the prescaler, 1 ns edges
 ======  =========  ==========================================================
 
 Operating conditions
@@ -73,24 +73,33 @@ Clock, range and reset
 
 clk_fs comes straight from a flip-flop as a 50 % square wave at fs. A change
 of range is synchronised to clk and takes effect at the end of a clk_fs
-period, so the clock generator never sees a short phase. An asserted rst_n
-stops clk_fs low at the next half-period boundary, and the first period after
-the release starts within four clocks. rst_n must be held low for at least
-three rising clk edges after power-up, after which clk_fs is known. The
-prescaler's routed netlist has 4.00 ns of setup slack and 0.15 ns of hold
-slack or more at ss_100C_1v60 and ff_n40C_1v95 with a 5 % derate, and no
-routing violation. Both corners use the flow's one parasitic extraction at
-nominal RC, with the derate on nets as well as cells. No minimum or maximum
-RC corner was applied. The 1 ns edge requirement leaves margin on the kit's
-1.5 ns maximum input transition.
+period, so the clock generator never sees a short phase. rst_n is
+synchronised to clk in both directions, and no flip-flop of the divider sees
+it directly. After rst_n falls, clk_fs can still rise on the next rising clk
+edge. A high phase that has started always runs to its end, and clk_fs then
+stays low while rst_n is low, so it is low from the third rising clk edge
+after rst_n falls. The first period after the release starts within four
+clocks. A change of rst_n or range within 3 ns of a rising clk edge may take
+effect one clock later. rst_n must be held low for at least four rising clk
+edges after power-up, after which clk_fs is known. Every input needs edges of
+1 ns or less, which leaves margin on the kit's 1.5 ns maximum input
+transition.
+
+The prescaler's routed netlist has 3.27 ns of setup slack and 0.14 ns
+of hold slack or more at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a
+5 % derate (CI flow bench, ss_n40C_1v60 and ff_n40C_1v95 the worst). It has no routing, antenna, slew, capacitance or
+fanout violation, and its extraction annotates every net. All three corners
+use the flow's one parasitic extraction at nominal RC, with the derate on
+nets as well as cells. No minimum or maximum RC corner was applied.
 
 Electrical characteristics
 --------------------------
 
 Minimum, typical and maximum are the lowest, the typical-corner and the
 highest figure over the three corners. The source column names the run and
-what it simulates. "CI" is ``.ci/run`` on a clean clone of commit 5f2a5a2
-(started at 05:52 UTC on 2026-12-24). In its whole-filter runs the high-Q biquad is its extracted layout
+what it simulates. "CI" is ``.ci/run`` on a clean clone of commit e8f03f9
+(started at 14:37 UTC on 2026-12-24). In its whole-filter runs the high-Q
+biquad is its extracted layout
 (capacitance only) and the other blocks are schematics. "Model" is
 ``belowband/model.py`` fed with block simulations at each corner in the same
 run. "Recorded" is a run of ``make recorded`` (doc/recorded_runs.rst), at the
@@ -179,16 +188,16 @@ typical corner unless stated.
      - CI tone_1k, transistors, high-Q extracted
    * - output noise, 20 Hz to 5 kHz
      - range A
-     - 147
-     - 175
-     - 209
+     - 166
+     - 202
+     - 247
      - uV rms
      - CI model bench, model, estimate
    * - dynamic range
      - 0.8 Vpp against the noise above
-     - 62.6
-     - 64.2
-     - 65.7
+     - 61.2
+     - 62.9
+     - 64.6
      - dB
      - CI model bench, model, estimate
    * - output offset from injected charge
@@ -228,21 +237,168 @@ typical corner unless stated.
      - CI clocks, schematic
 
 The output noise and the dynamic range are estimates, because ngspice has no
-periodic noise analysis. The model folds each OTA's .noise density over the
-band and adds kT/C of every switched capacitor. The OTAs give most of it
-(about 150 uV of the 175 uV at typical), and the specification's stretch goal
-of 66 dB is not met. The THD at 5 kHz comes from a 4 ms run whose THD still
+periodic noise analysis. The model takes each OTA's noise from a closed-loop
+.noise run with the capacitors of each phase, as the switched capacitors
+hold it, and adds kT/C of every switched capacitor. The OTAs give most of it
+(181 uV of the 202 uV at typical), and the specification's stretch goal of
+66 dB is not met. A larger Miller capacitor was tried and reached 65.2 dB at
+fast_hot at best (doc/design_notes.rst). The THD at 5 kHz comes from a 4 ms run whose THD still
 fell by 4.4 dB from the window before, so it may be limited by what is left
 of the start-up transient. The THD at 1 kHz is known to about a decibel: a
 rerun at ten times tighter tolerances read -74.15 dB against -73.50 dB.
+
+Output timing
+-------------
+
+vout is held for a whole period, but it is not a clean staircase. At the
+start of phase 1 (the rising edge of clk_fs) the sampling capacitors of the
+high-Q biquad switch onto vout and onto n2 and draw charge from them, so vout
+kicks by up to about 130 mV at full scale and recovers within about a
+microsecond. The kick grows with the signal. At the start of phase 2 (the
+falling edge) vout steps to its new sample. An ADC should therefore sample
+vout once per period, at least 2 us after either clk_fs edge and before the
+next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 8 28
+
+   * - figure, 0.8 Vpp at 1 kHz
+     - typical
+     - slow_cold
+     - fast_hot
+     - unit
+     - source
+   * - vout within 0.8 mV of its held level, range A
+     - 1.08
+     - 1.06
+     - 1.18
+     - us
+     - CI tone_1k, worst half period of 3 to 4 ms
+   * - vout within 0.8 mV of its held level, range B
+     - 1.05
+     - 1.13
+     - 1.14
+     - us
+     - recorded timing_b
+   * - largest kick, range A
+     - 128
+     - 128
+     - 125
+     - mV
+     - CI tone_1k
+   * - largest kick, range B
+     - 125
+     - 123
+     - 122
+     - mV
+     - recorded timing_b
+   * - THD of one sample a period, from 2 us after the edge, range A
+     - -80.8
+     - -70.1
+     - -81.2
+     - dB
+     - CI tone_1k
+   * - THD of one sample a period, from 2 us after the edge, range B
+     - -85.3
+     - -78.6
+     - -79.7
+     - dB
+     - recorded timing_b
+
+0.8 mV is 0.1 % of the 0.8 V full scale. The THD of the sampled output is
+the figure an ADC sees. The THD rows of the electrical characteristics fit
+the whole waveform, kicks included, and read 1.4 to 7.3 dB worse. The period below
+is the one with the largest kick in the CI run's tone_1k at typical.
+
+.. image:: output_period.png
+
+The picture is drawn by ``scripts/output_period.py`` from that run's
+waveform.
+
+Supply rejection and recovery
+-----------------------------
+
+Each figure below comes from ``make recorded`` at the three corners (steps
+supply, events and recovery, doc/recorded_runs.rst), with the full-scale
+1 kHz tone running throughout. Supply rejection is the supply ripple against
+what of it reaches vout, for 10 mV of ripple at each of two frequencies that
+are no harmonic of the tone. A recovery time runs from the event to the
+start of the first 1 ms window from which every later window holds the
+settled 1 kHz gain within 0.01 dB and a THD below -60 dB, so the output
+itself settles up to a window length earlier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 28
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - unit
+     - source
+   * - supply rejection at 1.5 kHz, range A
+     - 44.8
+     - 46.9
+     - 43.2
+     - dB
+     - recorded psrr_a
+   * - supply rejection at 11.5 kHz, range A
+     - 36.5
+     - 37.1
+     - 35.7
+     - dB
+     - recorded psrr_a
+   * - supply rejection at 1.5 kHz, range B
+     - 40.0
+     - 39.5
+     - 38.2
+     - dB
+     - recorded psrr_b
+   * - supply rejection at 11.5 kHz, range B
+     - 36.9
+     - 37.3
+     - 36.1
+     - dB
+     - recorded psrr_b
+   * - recovery after rst_n is held low for 200 us, range A
+     - 1.4
+     - 1.4
+     - 1.4
+     - ms
+     - recorded reset
+   * - recovery after range A changes to range B
+     - 1.95
+     - 1.95
+     - 1.95
+     - ms
+     - recorded range_change
+   * - recovery after 0.5 ms at twice full scale, range A
+     - 0.75
+     - 0.75
+     - 0.75
+     - ms
+     - recorded overrange
+
+The supply rejection moved by up to 0.88 dB between two consecutive 1 ms
+windows (psrr_a at slow_cold), so it is known to about a decibel. The 1 kHz
+gain alone was back within 0.01 dB after 0.8, 1.1 and 0.3 ms of the three
+events. The recorded runs were made on the working tree before commit
+e8f03f9, with the cells, fixture and prescaler netlist of that commit (each
+step records the netlist's hash and the tree's differences).
 
 Curves
 ------
 
 The model at typical, with the capacitors of the simulated netlists (the
 extracted high-Q biquad included), and the transistor sweep's points
-(recorded, 16 frequencies in each range). In the passband the transistors
-match the model within 0.011 dB, and in the stopband within 0.85 dB.
+(recorded, 16 frequencies in each range). The sweep matched the earlier
+model, which held the output as an ideal staircase, within 0.011 dB in the
+passband and 0.85 dB in the stopband. The model drawn here follows the
+output's path within each phase, and against the sweep it reads within
+0.2 dB at 7.5, 10 and 10.5 kHz (model at typical on the working tree before
+e8f03f9). The rest of the sweep was not compared with it again.
 
 .. image:: response.png
 
@@ -255,8 +411,10 @@ droops by the hold's sinc, 0.14 dB at the passband edge.
 .. image:: noise.png
 
 The curves are drawn by ``make curves`` (``scripts/datasheet_curves.py`` as a
-command bench at the typical corner), run at 05:52 UTC on 2026-12-24 on the
-files committed as 5f2a5a2.
+command bench at the typical corner), run at 15:10 UTC on 2026-12-24 on the
+files committed as e8f03f9. The sweep's points are the recorded sweep of
+doc/recorded_runs.rst, made before the model followed the output's path
+within each phase.
 
 Aliasing and the preamp
 -----------------------

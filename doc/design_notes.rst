@@ -117,6 +117,8 @@ reset released 3.75 clocks after start shows no unknown on clk_fs after the
 release. The logic bench (``benches/logic.py``) now keeps this check on the
 RTL and on the gate-level netlist: reset must be held for at least three
 rising clk edges, and from 100 ns after the third one clk_fs must be 0 or 1.
+Since the reset synchroniser's second stage lost its clear (see "Reset
+racing the clock edge"), that is four edges.
 
 Clock generator margins at fast_hot
 -----------------------------------
@@ -169,6 +171,18 @@ commit d1b5a5d (started at 06:13 UTC, empty HOME), gave the same figures in
 every row, ended SIGNOFF PASS for both configurations and took 10 min 13 s
 for all of ``.ci/run``. A third, on b1bb556 after a change to how the model is built
 for range B, gave the same figures and verdicts in 10 min 28 s.
+
+The clean-clone CI run of commit e8f03f9 (started at 14:37 UTC, empty HOME)
+took 28 min 55 s for all of ``.ci/run`` on 8 cores: 1379 s for
+``signoff/belowband.toml`` and 198 s for ``signoff/biquad_highq.toml``,
+after the tests and the build. The agreement bench now runs its model's
+closed-loop noise and its path within each phase, the model bench a clock
+generator run and twelve closed-loop noise runs, and the flow bench three
+timing corners with the testbench on the routed netlist at each. Read from
+the run folders' file times, each whole-filter run took 470 to 600 s with
+twelve of them sharing the machine, the flow bench 806 s and the model bench
+about 95 s. That is close to the 30 minutes CI aims at, so the next bench
+added to CI must take a slot that another gives up.
 
 Dropped clock phases at slow_cold
 ---------------------------------
@@ -262,25 +276,71 @@ figure, and its probes now go through the ota_core instance.
 Dynamic range below its stretch goal
 ------------------------------------
 
-The model bench estimates 175 uV rms of output noise from 20 Hz to 5 kHz at
-typical and 209 uV at fast_hot, which gives 64.2 and 62.6 dB of dynamic
-range against the 66 dB stretch goal (CI run). kT/C alone is 90 uV at
-typical, inside its 100 uV budget. The rest is the OTAs. Their white floor of
-about 29 nV/√Hz is sampled after a closed-loop bandwidth near 1 MHz and folds
-into the band, and that is about 150 uV, well above the 100 uV that the
-budget gave them. The folded variance goes as the white density times the
-closed-loop bandwidth, that is as 1/gm times gm/Cc, so it is set by the
-Miller capacitor and not by the bias current. Meeting 66 dB would take about
-half the OTA noise power at typical and a quarter at fast_hot, so Miller
-capacitors two to four times the 4.6 pF of today. Settling does not leave
-that much room. The slowest loop (0.29 MHz of unity-gain frequency at
-typical, ``loop``) needs about 9 time constants, 5 us, to settle to 0.01 %,
-against about 9 us of phase, so the capacitors could grow by about 1.8 times
-at most before the bandwidth of that loop had to be raised as well. Nothing
-was changed. The figure is an estimate, because ngspice has
-no periodic noise analysis, and a stretch row gates nothing, so it cannot
-stand in ``signoff/pending`` either (signoff refuses a pending row that
-nothing fails). It is stated in the README and the datasheet.
+The model bench now reads the OTAs' noise from closed loops (see "OTA noise as
+the switched capacitors hold it" below) and gives 202, 166 and 247 uV rms of
+output noise from 20 Hz to 5 kHz at typical, slow_cold and fast_hot, which is
+62.9, 64.6 and 61.2 dB of dynamic range against the 66 dB stretch goal
+(``model``, working tree on c8e15ed, estimates). kT/C is 90, 78 and 105 uV of
+it. The goal needs no more than 142 uV in all, so at fast_hot the OTAs may
+give 96 uV against 223 uV today, 5.5 times less noise power, and at typical
+2.7 times less.
+
+The input pair makes about three quarters of the OTA's white noise and the
+mirror load the rest (``.noise`` of one OTA at 200 kHz, fast_hot). What one
+phase samples goes as the white density times the closed-loop bandwidth,
+that is as (1/gm1)·(gm1/Cc), so the Miller capacitor sets it and the bias
+current only buys back the bandwidth. The power limit leaves 49 uW (27 uA) at
+typical, and the slowest loop settles to 0.01 % in about half its phase, so
+the unity frequency may fall by about two. On that reckoning the goal looked
+within reach, and we made one attempt on a copy of the tree, with the block
+benches (``ota_dc``, ``loop``, ``model``) at the three corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - step
+     - OTA change
+     - result
+   * - 1
+     - tail 5 to 10 uA, sink 25 to 20 uA (same power), pair 150/4 to 225/3,
+       mirror 30/3 to 10/6, Miller capacitor 4.6 to 14.7 pF
+     - 66.9, 68.5 and 65.4 dB with the white-floor estimate, but 67.4 dB of
+       OTA gain at fast_hot, where the mirror's long device left too little
+       drain voltage
+   * - 2
+     - mirror 16/4, Miller capacitor 20 pF
+     - 73.7 dB of gain, but 65.5 dB at fast_hot. The unity frequency there
+       fell only from 1.91 to 1.74 MHz, because the nulling device (10.8 kΩ
+       at fast_hot) put its zero near 1 MHz, below the crossover
+   * - 3
+     - nulling device 0.45/0.5 to 1.0/0.5
+     - unity frequency 0.98 MHz at every corner, phase margin 74.8 degrees or
+       more, 66.6 dB at fast_hot with the white-floor estimate
+   * - 4
+     - pair 240/3, 16 fingers a side for a common-centroid layout
+     - with the closed-loop estimate 66.3, 67.8 and 64.7 dB. The high-Q
+       biquad redrawn with this OTA passed DRC and LVS (136,070 um²), and
+       its whole-filter runs met every row: THD -68.9, -67.2 and -69.3 dB,
+       10 kHz attenuation 58.5 dB, range B 59.6 dB, 348.7 uW
+   * - 5
+     - Miller capacitor 35 pF, and separately 35 pF with a 15 uA tail, a
+       15 uA sink and a 360/3 pair
+     - 65.2 and 65.1 dB at fast_hot, settling error 0.002 at slow_cold in
+       the first
+
+Step 5 shows the floor. Between steps 4 and 5 the closed-loop output noise
+of b2b in phase 1 (fast_hot) fell below 1 MHz but stayed the same from 1 to
+10 MHz (14.3 and 13.6 nV/√Hz at 3.2 MHz). There the loop has no gain left and
+the second stage's own noise goes straight into the load that the switches
+sample, as kT/C of the load does, so no Miller capacitor reaches it. Lowering
+it takes larger capacitors throughout and the current to drive them, which
+the power limit does not leave. The best figure at fast_hot was 65.2 dB, so
+the goal is not met at every corner within 400 uW. Step 4 would meet it at
+typical and slow_cold, but costs 4.6 dB of THD at typical and a fifth more
+area in the high-Q biquad, and the OTA stays as it was. The row is printed
+as missed. The figures of this note are estimates, because ngspice has no
+periodic noise analysis, and the attempt's netlists and layout are not kept.
 
 THD at tighter tolerances
 -------------------------
@@ -294,3 +354,128 @@ tight tolerances in CI would cost 3.8 times its CPU time, so the row keeps
 the default tolerances and the rerun is recorded. The item stays open in
 ``signoff/pending``.
 
+
+Reset racing the clock edge
+---------------------------
+
+The reset and range synchronisers were cleared asynchronously, and their
+outputs fed divider flip-flops that have no reset. When rst_n fell just before
+the clock edge that starts a period in range B, the clk_fs flip-flop could
+still see run high and rise while range_active already loaded the cleared
+range (A), so clk_fs fell after 10 us instead of 20 us. No bench saw it. The
+kit's functional models have no delay, the testbench never moved an input
+near a clock edge, and OpenSTA leaves the clear arcs untimed by default.
+
+Fix: rst_n clears only the first stage of the reset synchroniser. Its second
+stage (run) and the range synchroniser have no clear, so every signal that
+reaches the divider changes on a rising clk edge only. A reset now reaches the
+divider one clock later. clk_fs can still rise on the first edge after rst_n
+falls, and rst_n must be held for four rising edges after power-up instead of
+three. The logic bench now moves rst_n and range within 3 ns of clock edges in
+25 ps steps, on the netlist with SDF delays at ss_n40C_1v60 and ff_n40C_1v95.
+On the RTL of c8e15ed that part reads 120 and 35 failed checks ("high phase of
+1 clocks, range 1 asks for 2"), and on the fixed RTL 0. A sweep of ±1 ns found
+nothing at ss_n40C_1v60, because the clear of a dfrtp takes 1.29 ns there,
+which is why the sweep is ±3 ns.
+
+OpenSTA's SDF leaves out the clear arcs
+---------------------------------------
+
+Unless ``sta_preset_clear_arcs_enabled`` is set, OpenSTA's ``write_sdf`` writes
+0 for RESET_B to Q (1.29 ns at ss_n40C_1v60). Both benches that write SDF and
+the flow's timing set it, and the worst setup path is now rst_n through the
+first synchroniser stage's clear into run, 3.27 ns inside its 5 ns bound at
+ss_n40C_1v60. Icarus also needs ``-gspecify -ginterconnect`` and a typical
+value in every SDF triple, and warns once for each TIMINGCHECK, so the benches
+drop those blocks, which Icarus ignores anyway.
+
+One prescaler netlist
+---------------------
+
+The flow synthesised the RTL itself, while the logic bench and the
+whole-filter runs simulated the netlist of ``scripts/synth_prescaler.ys``.
+Now there is one synthesis. The flow takes ``build/prescaler.v`` through
+SYNTH_NETLIST_FILES, and the flow bench fails if the flow's ``1_2_yosys.v``
+differs from it. The flow bench also runs the self-checking testbench on the
+routed ``6_final.v`` with SDF from the routed SPEF at each timing corner
+(rows routed_logic and routed_logic_reset). The whole-filter runs keep the
+synthesised netlist, whose clk to clk_fs delay is one flip-flop. The routed
+netlist adds the clock tree and a delay buffer on clk_fs (2.1 ns at
+ss_n40C_1v60 against the bridge's 1.7 ns), the same on every edge, so the
+phases the clock generator sees are unchanged.
+
+Flow checks that never ran
+--------------------------
+
+The flow bench wrote the slew, capacitance and fanout violators and
+check_setup into its report without reading them, and checked neither
+antennas nor parasitic annotation. A design with no constrained path would
+have passed with an infinite slack (9.99e38). Each is now a figure with a
+row at 0, and a missing section, an empty path report or an infinite slack
+fails the bench. Reading them showed three input pins over max_transition by
+0.00 ns, because the constraints gave 1.5 ns edges, the kit's own limit, and
+routing adds to the slew. The constraints now use the datasheet's 1 ns. The
+tie cell's spare output and the clock tree's dummy load are listed as
+unannotated drivers but drive no net, so they are not counted. The slow corner
+is now timed cold as well (ss_n40C_1v60), because the filter's slow_cold
+corner is cold.
+
+OTA noise as the switched capacitors hold it
+--------------------------------------------
+
+The first estimate took the OTA's smallest open-loop input density between
+10 kHz and a third of the unity frequency (29.4 nV/√Hz at typical) and gave
+it a single-pole noise bandwidth of (π/2)·β·f_u. The open-loop density rises
+above that floor where the loops close, to 31 nV/√Hz at 0.9 MHz and
+41 nV/√Hz at 2.8 MHz (``model``, typical), so the estimate read low. The
+model bench now simulates each OTA in a closed loop with the feedback,
+island and load capacitors of each phase, each switched capacitor behind the
+resistance of its switches. That resistance is the fastest of the switch
+bench's three levels, so the estimate is an upper one. The noise counted is
+the voltage across the switched capacitors, referred to the OTA's input.
+The OTAs' output noise at typical goes from 150 to 181 uV, and dynamic range
+from 64.2, 65.7 and 62.6 dB to 62.9, 64.6 and 61.2 dB. With the slowest
+switch level instead it would be 63.9 dB at typical.
+
+A phase in which no switched capacitor on the island or output opens, and
+whose OTA does not drive the filter's output (b1a and b2a in phase 2), keeps
+none of its noise, because the island's charge is untouched and the model's
+transfer from it is zero. The bench first probed the island there anyway.
+With a 20 pF Miller capacitor that node's noise, from the body resistances
+of the input pair, had not fallen off by 100 GHz and the bench stopped. Such
+phases now get no probe, and the model counts nothing for them.
+
+The agreement at 10 kHz
+-----------------------
+
+The recorded sweep reads 0.82 dB less attenuation than the ideal network at
+10 kHz, and the old model was no closer (0.83 dB), although its capacitors
+and OTAs are those simulated. The deltas halve in range B, which no capacitor
+ratio would do. The transistor output's own samples at the end of phase 2
+(``agreement``, typical) give -60.161 dB at 10 kHz against -60.167 dB from
+the model, so the transmission zeros have not moved. A staircase built from
+those samples gives -60.735 dB, and the waveform itself -59.896 dB. The rest
+is the output's path at each phase edge, whose transients carry the
+sections' internal signals, which the notch does not remove.
+
+Fix: the model follows each OTA as a single pole through each phase, with
+each island's charge held for the phase, and fits that path as the bench fits
+the transistors. The model's 10 kHz delta is now 0.13, 0.48 and 0.07 dB at
+typical, slow_cold and fast_hot against the ideal network's 0.83, 0.51 and
+0.87 dB, and its passband delta 0.002 to 0.005 dB (``agreement``, working
+tree on c8e15ed). The slow_cold figure stays close to the ideal network's.
+The switches' resistance, which the path leaves out, is the likely cause.
+
+Phase time and silent defaults
+------------------------------
+
+The model took each phase as half a period less a typed-in 1 us. The model
+bench now drives the clock generator with an ideal clk_fs and takes the dead
+time as the half period less the shortest time that all four lines of a
+phase are closed: 0.041, 0.071 and 0.027 us at typical, slow_cold and
+fast_hot. It prints the worst settling error left at a phase end.
+
+A plate net that no switch reached was taken as AC ground. With b2b.cw's
+bottom-plate switches removed, the model read 13.9 dB of ripple and gave no
+error. A missing OTA spectrum gave zero noise, and a value such as "15.7w"
+read as 15.7. Each now raises an error that names the net or value.

@@ -120,9 +120,9 @@ Findings of the first review
        budget.
      - About 165 units (83 pF), each OTA's group scaled by its noise share.
      - ``tests/test_design.py`` (noise budget met at 85 C). The model's dr_db
-       is 62.6 dB at fast_hot (model, an estimate), so the stretch goal of
-       66 dB is missed. The OTAs give about 150 uV of the 175 uV at
-       typical.
+       is 61.2 dB at fast_hot (model with closed-loop OTA noise, an estimate,
+       CI run of e8f03f9), so the stretch goal of 66 dB is missed. The OTAs
+       give 181 uV of the 202 uV at typical. See W4.
    * - R10
      - medium
      - Tones near fs alias into the passband.
@@ -244,3 +244,132 @@ Cases from the review of the first landing
        time in range A and 3 ms in range B.
      - The three tone benches at every corner. ``doc/design_notes.rst`` gives
        the window study (range B to 8 ms, range A to 5 ms, typical).
+
+Cases from the review of the checks
+-----------------------------------
+
+These cases were raised against the landed design: checks that would still
+pass with the thing they check broken, one logic race, and an output whose
+timing was not given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - rst_n falling 0.2 ns before the clock edge that starts a range B period
+       lets clk_fs rise while range_active loads range A, so clk_fs falls
+       after 10 us instead of 20 us. With a real gate delay the clk_fs
+       flip-flop can also go metastable on run.
+     - Only the first reset synchroniser stage has a clear. run and the range
+       synchroniser have none, so the divider's inputs change on clk edges
+       only. rst_n must now be held for four rising edges after power-up.
+     - logic_bench: its runs with SDF at ss_n40C_1v60 and ff_n40C_1v95 move
+       rst_n and range from -3 to 3 ns around clock edges in 25 ps steps.
+       0 failures on the fixed RTL, 120 and 35 on the RTL of c8e15ed
+       (logic bench, working tree on c8e15ed). The planted fault
+       ``logic_async_range_clear`` puts the clear back and is caught.
+   * - W2
+     - high
+     - The routed and timed netlist was the flow's own synthesis, and was
+       never simulated.
+     - The flow places and routes ``build/prescaler.v`` (SYNTH_NETLIST_FILES)
+       and fails if its ``1_2_yosys.v`` differs. The flow bench simulates the
+       routed ``6_final.v`` with its SDF.
+     - Rows routed_logic and routed_logic_reset: 0 and 0 (CI run of e8f03f9). A flow run with
+       ``logic_async_range_clear`` applied read 3,235 failed checks.
+   * - W3
+     - high
+     - Antenna, slew, capacitance, fanout and check_setup results were never
+       read, an infinite slack passed, and annotation was not checked.
+     - Each has a figure and a row at 0, and the report is read section by
+       section. An infinite or absent slack, a missing section or an empty
+       path report fails the bench. ss_n40C_1v60 is timed as well.
+     - ``tests/test_flow.py`` (reports with known answers: an infinite slack
+       fails, a missing section fails, one antenna net counts 1, an
+       unannotated net counts 1). Rows flow_antenna, flow_slew,
+       flow_capacitance, flow_fanout, flow_constraints and flow_parasitics:
+       0 at all three corners (CI run of e8f03f9).
+   * - W4
+     - high
+     - Nothing tested the OTA noise or the dynamic range. Doubling the folded
+       noise, dropping the hold's sinc, an unsquared density or a full scale
+       taken as the amplitude all passed, and the white-floor estimate read
+       1.0 to 1.4 dB of dynamic range high.
+     - Closed-loop ``.noise`` of each OTA in each phase, held across the
+       switched capacitors, in place of the open-loop floor. Phases that hold
+       nothing count nothing. The attempt on the stretch row is in
+       ``doc/design_notes.rst``.
+     - ``tests/test_model_noise.py``: an integrator's two phases worked out by
+       hand, the sinc squared in band, dynamic range of a given noise, the
+       units of an ngspice resistor's noise and a phase that holds nothing.
+       Each of the four edits fails a test. model.dr_db: 62.9, 64.6 and 61.2 dB at typical, slow_cold and fast_hot (CI run of e8f03f9) (estimate,
+       stretch row missed).
+   * - W5
+     - medium
+     - The agreement row could not tell the model from the ideal network
+       (0.834 against 0.818 dB at 10 kHz).
+     - The transmission zeros had not moved. The output's path within each
+       phase is now in the model, the ideal network's delta is printed beside
+       the model's, and a passband row bounds delta_4k_db to 0.01 dB.
+     - ``tests/test_model_settling.py`` (edge area by hand, the fast-OTA
+       limit). agreement.delta_db against ideal_delta_db and the row
+       agreement_passband: 0.13, 0.48 and 0.07 dB against the ideal network's 0.83, 0.51 and 0.87 dB, and 0.0019, 0.0046 and 0.0011 dB at 4 kHz (CI run of e8f03f9).
+   * - W6
+     - medium
+     - The agreement run was not shown settled, and its clock_faults was
+       printed with no row.
+     - Drift figures of its transistor gains and three project rows, as the
+       tone benches have.
+     - Rows settled_agreement_10k, settled_agreement_4k and
+       clock_faults_agreement: 0.13, 0.48 and 0.07 dB against the ideal network's 0.83, 0.51 and 0.87 dB, and 0.0019, 0.0046 and 0.0011 dB at 4 kHz (CI run of e8f03f9)DRIFT.
+   * - W7
+     - medium
+     - The dead time was typed in (1 us), and the tests used an infinite
+       unity frequency, so a wrong sign or a slow OTA passed.
+     - The dead time comes from a clock generator run at the corner, and the
+       model bench prints the worst settling error.
+     - ``tests/test_model_settling.py`` (a settling error of 0.1 worked out
+       by hand, dead time from known edges). model.settling_error and
+       model.dead_us: settling error 5e-11, 6e-9 and 3e-12, dead time 0.041, 0.071 and 0.027 us (CI run of e8f03f9).
+   * - W8
+     - low
+     - A plate that no switch reaches became AC ground, missing noise gave
+       zero, and ``number()`` took "15.7w" as 15.7.
+     - Each raises an error that names the net or value.
+     - ``tests/test_model.py`` and ``tests/test_model_noise.py``.
+   * - W9
+     - medium
+     - vout kicks by up to 128 mV at the start of phase 1 and settles to
+       0.2 mV about 1.1 us later, so the output is not a clean staircase.
+     - The kick is charge that b2a's sampling capacitors draw from vout and
+       n2 as they switch in, and n2's step reaches vout through the
+       unswitched cff. It is kept and specified: tone_1k prints the kick, the
+       settling time and the THD of samples taken after it.
+     - ``tests/test_measure.py`` (an RC step of known time constant, edges in
+       both orders, garbled files). Row output_settling_1k: 1.08, 1.06 and 1.18 us against 2 us, and THD of the sampled output -80.8, -70.1 and -81.2 dB (CI run of e8f03f9).
+       Recorded timing_b in range B. Paths buffered one at a time in copies
+       of the deck (below).
+   * - W10
+     - medium
+     - The datasheet gave neither supply rejection nor recovery times.
+     - Recorded runs at three corners: supply ripple in each range, reset
+       asserted and released, a range change and an input at twice full
+       scale.
+     - ``make recorded`` (steps supply, events and recovery),
+       ``tests/test_recorded.py``, and the datasheet's tables.
+
+W9 was traced in copies of the tone_1k deck at typical, each with one path
+fed from an ideal copy of its net. The kick after the rising clk_fs edge was
+128 mV as built, 72 mV with b2a's feedback sampling switch fed from a copy of
+vout, 40 mV with its input sampling switch fed from a copy of n2 as well, and
+8.8 mV with the low-Q biquad's sampling switches also fed from copies of n1
+and n2. Removing it would take a buffer or a different phasing at each
+section's output, which is no small change, so the output is specified as it
+is.

@@ -290,6 +290,70 @@ input capacitance of 1.65 pF, a switch time constant of 15.4 ns, an injected
 charge of -0.44 fC, and a MIM capacitance of 2.00 fF/um2 with an edge of
 0.150 um.
 
+Output timing, supply rejection and recovery
+--------------------------------------------
+
+Four more steps run at all three corners (``make recorded_timing``,
+``recorded_supply``, ``recorded_recovery`` and ``recorded_events``), each a
+whole-filter run with the full-scale 1 kHz tone of ``tone_1k``:
+
+===============  =====  =======  ==============================================================
+bench            range  run      event
+===============  =====  =======  ==============================================================
+timing_b         B      7 ms     none; tone_1k's output timing figures at fs = 25 kHz
+psrr_a, psrr_b   A, B   5, 8 ms  10 mV of supply ripple at 1.5 kHz and at 11.5 kHz
+reset            A      6 ms     rst_n low from 2.0025 to 2.2025 ms
+range_change     A, B   10 ms    range from A to B at 2.0025 ms
+overrange        A      6 ms     the tone at twice full scale from 2.1 to 2.6 ms
+===============  =====  =======  ==============================================================
+
+``recorded/tones.py`` gives the supply rejection as the ripple on vdd against
+what of it reaches vout, each fitted at its frequency, and a recovery time as
+the time from the event to the start of the first 1 ms window from which every
+later window (in 50 us steps) holds the settled window's 1 kHz gain within
+0.01 dB and a THD below -60 dB. Neither ripple frequency is a harmonic of the
+tone. The reset run also checks that clk_fs stops and restarts as the
+datasheet says.
+
+Each step was run as ``make recorded_STEP RECORDED_OUT=build/work_c/recorded``
+on the working tree before commit e8f03f9. Its cells, fixture, decks and
+prescaler netlist are those of e8f03f9 (each step's record holds the
+netlist's hash, the same in all four).
+
+==========  ===================  ===  =========
+step        start (UTC)          -j   wall time
+==========  ===================  ===  =========
+timing      2026-12-24 09:18:19  2    808 s
+supply      2026-12-24 09:36:00  1    2400 s
+recovery    2026-12-24 09:36:11  2    1170 s
+events      2026-12-24 12:41:52  3    1286 s
+==========  ===================  ===  =========
+
+==============================  ========  =========  ========
+figure                          typical   slow_cold  fast_hot
+==============================  ========  =========  ========
+timing_b settle_us              1.054     1.134      1.139
+timing_b kick_mv                125.2     123.3      121.6
+timing_b sampled_thd_db         -85.3     -78.6      -79.7
+timing_b thd_db                 -83.6     -80.8      -79.7
+psrr_a at 1.5 kHz (dB)          44.8      46.9       43.2
+psrr_a at 11.5 kHz (dB)         36.5      37.1       35.7
+psrr_a drift (dB)               0.30      0.88       0.72
+psrr_b at 1.5 kHz (dB)          40.0      39.5       38.2
+psrr_b at 11.5 kHz (dB)         36.9      37.3       36.1
+psrr_b drift (dB)               0.11      0.12       0.28
+reset recovery_ms               1.4       1.4        1.4
+reset recovery_gain_ms          0.8       0.8        0.8
+range_change recovery_ms        1.95      1.95       1.95
+range_change recovery_gain_ms   1.1       1.1        1.1
+overrange recovery_ms           0.75      0.75       0.75
+overrange recovery_gain_ms      0.3       0.3        0.3
+==============================  ========  =========  ========
+
+Every one of these runs gave clock_faults = 0. In the reset run clk_fs stopped
+12.5 us after rst_n fell and restarted 22.5 us after its release, at every
+corner.
+
 What was not run
 ----------------
 
@@ -302,6 +366,7 @@ What was not run
 * The block benches and the crossings were not rerun here.
 * ``make recorded`` itself was not run, because the project Makefile does not
   have the target yet. Its steps were run one at a time as described under
-  "The run", and ``scripts/recorded_report.py`` was run by hand after them.
+  "The run", and ``scripts/recorded_report.py`` was run as a separate command
+  after them.
 * The model ran at typical only, with ``belowband/model.py`` and
   ``benches/model.py`` as they stood before they were committed.

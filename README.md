@@ -27,18 +27,18 @@ held for a whole sample period.
 ## Results
 
 Every figure in the tables below comes from one run: `.ci/run` on a clean
-clone of commit 5f2a5a2 (started at 05:52 UTC on 2026-12-24, empty HOME), which runs
-`signoff run` on both configurations. In the whole-filter runs the high-Q
+clone of commit e8f03f9 (started at 14:37 UTC on 2026-12-24, empty HOME), which
+runs `signoff run` on both configurations. In the whole-filter runs the high-Q
 biquad is its extracted layout (capacitance only) and every other block is
 its schematic, with wire estimates on the blocks not yet drawn. The prescaler
 is its synthesised netlist on the kit's functional Verilog models in Icarus,
 bridged into the transistor clock generator. The block benches and the model's
 block runs use schematics. Both configurations ended SIGNOFF PASS
-(`signoff/belowband.toml` and `signoff/biquad_highq.toml`), and `.ci/run`
-took 10 min 54 s on 8 cores. Clean-clone runs on d1b5a5d and b1bb556 gave the
-same figures and verdicts in 10 min 13 s and 10 min 28 s. `signoff/pending` still lists one open item
-outside the rows: the 1 kHz THD moves 0.65 dB when rerun at ten times tighter
-tolerances. The first-order section and the low-Q biquad are not drawn yet.
+(`signoff/belowband.toml` in 1379 s and `signoff/biquad_highq.toml` in
+198 s), and `.ci/run` took 28 min 55 s on 8 cores. `signoff/pending` still
+lists one open item outside the rows: the 1 kHz THD moves 0.65 dB when rerun
+at ten times tighter tolerances. The first-order section and the low-Q biquad
+are not drawn yet.
 
 ### Specification rows
 
@@ -55,11 +55,11 @@ tolerances. The first-order section and the low-Q biquad are not drawn yet.
 | function_b | tone_b_5k ref_gain_db, range B | transistors, high-Q extracted | -0.128 dB | -0.131 dB | -0.129 dB | ±0.3 dB |
 | phase_margin | loop pm_deg, worst of 12 | schematic | 67.0° | 68.4° | 66.4° | 60° min |
 | ripple | model ripple_db | model, high-Q extracted | 0.116 dB | 0.113 dB | 0.118 dB | 0.25 dB max |
-| model_agreement | agreement delta_db, 10 kHz | transistors, high-Q extracted | 0.84 dB | 0.53 dB | 0.89 dB | 2 dB max |
-| dynamic_range (stretch) | model dr_db, estimate | model, high-Q extracted | 64.2 dB | 65.7 dB | 62.6 dB | 66 dB min, missed |
-| logic_bench, logic_reset | logic failures, unknowns | RTL and gate level | 0, 0 | | | 0 |
-| slack_setup | flow setup_slack_ns | routed | 4.00 ns (ss_100C_1v60), 4.56 ns (ff_n40C_1v95) | | | 0 min |
-| slack_hold | flow hold_slack_ns | routed | 0.62 ns (ss_100C_1v60), 0.15 ns (ff_n40C_1v95) | | | 0 min |
+| model_agreement | agreement delta_db, 10 kHz | transistors, high-Q extracted | 0.13 dB | 0.48 dB | 0.07 dB | 2 dB max |
+| dynamic_range (stretch) | model dr_db, estimate | model, high-Q extracted | 62.9 dB | 64.6 dB | 61.2 dB | 66 dB min, missed |
+| logic_bench, logic_reset | logic failures, unknowns | RTL, gate level, gate level with SDF at ss_n40C_1v60 and ff_n40C_1v95 | 0, 0 | | | 0 |
+| slack_setup | flow setup_slack_ns | routed | 3.65 ns (ss_100C_1v60), 3.27 ns (ss_n40C_1v60), 4.49 ns (ff_n40C_1v95) | | | 0 min |
+| slack_hold | flow hold_slack_ns | routed | 0.58 ns (ss_100C_1v60), 0.60 ns (ss_n40C_1v60), 0.14 ns (ff_n40C_1v95) | | | 0 min |
 | route_violations | flow violations | routed | 0 | | | 0 |
 | function_highq | pole gain_delta_db, extracted less schematic | extracted and schematic | -0.001 dB | +0.007 dB | -0.002 dB | ±0.3 dB |
 | pole_extracted (stretch) | pole error_pct | extracted and schematic | 0.003 % | 0.036 % | 0.048 % | 2 % max |
@@ -67,9 +67,11 @@ tolerances. The first-order section and the low-Q biquad are not drawn yet.
 The tone_1k power at slow_cold and fast_hot is printed but not judged,
 because the specification bounds power at the typical corner only. The
 dynamic range is a stretch row, so it gates nothing. It is an estimate,
-because ngspice has no periodic noise analysis: the model folds the OTAs'
-.noise density and adds kT/C. The OTAs give about 150 uV rms of the 175 uV
-at typical, above their 100 uV budget.
+because ngspice has no periodic noise analysis: the model takes each OTA's
+noise from a closed-loop .noise run in each phase and adds kT/C. The OTAs
+give 181 uV rms of the 202 uV at typical, above their 100 uV budget. A larger
+Miller capacitor was tried and reached 65.2 dB at fast_hot at best
+(doc/design_notes.rst), so the row stays missed.
 
 ### Project rows
 
@@ -93,16 +95,30 @@ at typical, above their 100 uV budget.
 | clock_early_lead | clocks early_lead_ns | schematic | 8.4 ns | 14.1 ns | 5.5 ns | 3 ns min |
 | clock_nonoverlap_mismatch, clock_early_lead_mismatch | clocks, 3 samples | schematic | 22.2 ns, 8.1 ns worst | | | 10 ns, 3 ns min |
 | clock_rate_a, clock_rate_b | clocks fs_a_khz, fs_b_khz | schematic | 50, 25 kHz | 50, 25 kHz | 50, 25 kHz | ±0.1 %, ±0.2 % |
+| output_settling_1k | tone_1k settle_us, vout within 0.8 mV of its held level | transistors, high-Q extracted | 1.08 us | 1.06 us | 1.18 us | 2 us max |
+| clock_faults_agreement | agreement clock_faults | transistors, high-Q extracted | 0 | 0 | 0 | 0 |
+| settled_agreement_10k, _4k | agreement run_drift_10k_db, run_drift_4k_db | transistors, high-Q extracted | 0.037, -0.0013 dB | -0.031, -0.0006 dB | 0.392, -0.0089 dB | ±1 dB, ±0.02 dB |
+| agreement_passband | agreement delta_4k_db | model and transistors | 0.0019 dB | 0.0046 dB | 0.0011 dB | 0.01 dB max |
+| routed_logic, routed_logic_reset | flow routed_failures, routed_unknowns | routed, with SDF at three corners | 0, 0 | | | 0 |
+| flow_antenna, flow_slew, flow_capacitance, flow_fanout, flow_constraints, flow_parasitics | flow violations of each kind | routed, three corners | 0 | | | 0 |
+
+The tone_1k output kicks by 128 mV at the start of phase 1 (typical) and
+settles within the times above. Sampled once a period from 2 us after the
+clk_fs edge, its THD is -80.8, -70.1 and -81.2 dB at the three corners
+(datasheet, "Output timing").
 
 The planted faults were caught: ota_nulling_gate (phase_margin),
-lowq_swapped_caps (ripple) and logic_stop_range_b (logic_bench) in
+lowq_swapped_caps (ripple), logic_stop_range_b and logic_async_range_clear
+(logic_bench) in
 `signoff/belowband.toml`, and layout_mirror_row (LVS) in
 `signoff/biquad_highq.toml`.
 
 Outside CI, `make crossings` runs the block benches and tone_1k at four
 crossings of process, supply, temperature and passives (doc/crossings.rst),
 and `make recorded` the convergence reruns, the full-scale 5 kHz tone, the
-alias tones and the transistor sweep (doc/recorded_runs.rst).
+alias tones, the transistor sweep, the output timing in range B, supply
+rejection and the recovery from a reset, a range change and an overload
+(doc/recorded_runs.rst).
 
 ### Layout
 
@@ -124,12 +140,12 @@ The picture is made by `make layout_png` from the GDS that `make layout` builds.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vin | input | signal around vref, 0.8 Vpp full scale, from a 1 kΩ source |
-| vout | output | filtered signal around vref, held for a whole period, drives 5 pF |
+| vout | output | filtered signal around vref, held for a whole period, drives 5 pF; sample it 2 us or more after a clk_fs edge |
 | vref | input | mid-rail reference, vdd/2 |
 | ibias | input | bias current, 10 uA sunk by the bias diode |
 | clk | input | 100 kHz master clock, rail to rail, edges of 1 ns or less |
-| range | input | 0 selects range A (divide by 2), 1 selects range B (divide by 4) |
-| rst_n | input | active-low reset, held for at least three rising clk edges after power-up; clk_fs stops low at the next half-period boundary |
+| range | input | 0 selects range A (divide by 2), 1 selects range B (divide by 4); edges of 1 ns or less |
+| rst_n | input | active-low reset, held for at least four rising clk edges after power-up; clk_fs finishes a high phase that has started and is low from the third rising clk edge after rst_n falls; edges of 1 ns or less |
 
 ## Layout of the repository
 
@@ -163,14 +179,15 @@ and SciPy (installed into `.venv` below; matplotlib for the datasheet curves).
 ## Running
 
 Set up once and run the whole filter at the typical corner in range A, which
-prints the tone figures:
+prints the tone figures. The two whole-filter runs go side by side and print
+nothing until they end, 5 min 28 s on 8 cores once built:
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make typical
 ```
 
 Run the tests, the whole sign-off on every configuration and print what is
-still open (this is what CI runs):
+still open (this is what CI runs, 29 minutes on 8 cores with the set-up):
 
 ```
 make check

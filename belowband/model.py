@@ -1,6 +1,7 @@
 """Behavioural model of the filter: the charge balance of each phase, with the capacitors as simulated."""
 
 import dataclasses
+import functools
 import math
 import re
 from pathlib import Path
@@ -542,29 +543,33 @@ class Model:
 
     # Paths within the phases
 
+    def _island_plates(self, phase):
+        """Each plate from an island's net to a net off that island in a phase: (OTA, near, far, farads)."""
+        for name in self.names:
+            members = self.members(name, phase)
+            for a, b, value in self.plates:
+                for near, far in ((a, b), (b, a)):
+                    if near in members and far not in members:
+                        yield name, near, far, value
+
     def _islands(self, phase):
         """Island voltages in a phase as g = P·o + R·Q, from the charges Q and the outputs o."""
         size = len(self.names)
         total = np.zeros((size, size))
         outputs = np.zeros((size, size))
-        for name in self.names:
+        for name, near, far, value in self._island_plates(phase):
             row = self.index[name]
-            members = self.members(name, phase)
-            for a, b, value in self.plates:
-                for near, far in ((a, b), (b, a)):
-                    if near not in members or far in members:
-                        continue
-                    total[row, row] += value
-                    role = self.role[phase].get(far)
-                    if role is None:
-                        continue
-                    if role[0] == "o":
-                        outputs[row, self.index[role[1]]] += value
-                    elif role[0] == "g":
-                        total[row, self.index[role[1]]] -= value
-                    else:
-                        raise ModelError(f"{near} ties the input to {name}'s island in phase {phase}: "
-                                         "the paths within a phase take the input through sampled capacitors only")
+            total[row, row] += value
+            role = self.role[phase].get(far)
+            if role is None:
+                continue
+            if role[0] == "o":
+                outputs[row, self.index[role[1]]] += value
+            elif role[0] == "g":
+                total[row, self.index[role[1]]] -= value
+            else:
+                raise ModelError(f"{near} ties the input to {name}'s island in phase {phase}: "
+                                 "the paths within a phase take the input through sampled capacitors only")
         inverse = np.linalg.inv(total)
         return inverse @ outputs, inverse
 
@@ -574,21 +579,16 @@ class Model:
         before = 2 if phase == 1 else 1
         maps = {"o": np.zeros((size, size)), "g": np.zeros((size, size))}
         source = np.zeros(size)
-        for name in self.names:
+        for name, near, far, value in self._island_plates(phase):
             row = self.index[name]
-            members = self.members(name, phase)
-            for a, b, value in self.plates:
-                for near, far in ((a, b), (b, a)):
-                    if near not in members or far in members:
-                        continue
-                    for net, sign in ((near, value), (far, -value)):
-                        role = self.role[before].get(net)
-                        if role is None:
-                            continue
-                        if role[0] == "vin":
-                            source[row] += sign
-                        else:
-                            maps[role[0]][row, self.index[role[1]]] += sign
+            for net, sign in ((near, value), (far, -value)):
+                role = self.role[before].get(net)
+                if role is None:
+                    continue
+                if role[0] == "vin":
+                    source[row] += sign
+                else:
+                    maps[role[0]][row, self.index[role[1]]] += sign
         return maps["o"], maps["g"], source
 
     def _phase_system(self, phase):
@@ -600,6 +600,16 @@ class Model:
         system[:size, :size] = -rate * (outputs + np.eye(size) / self.blocks.gain)
         system[:size, size:] = -rate * charges
         return system, outputs, charges
+
+    @functools.cached_property
+    def _phases(self):
+        """The phases' systems, their propagators over a half period and their charge maps, which no
+        frequency changes."""
+        half = 0.5 / self.fs
+        systems = {phase: self._phase_system(phase) for phase in (1, 2)}
+        ends = {phase: linalg.expm(systems[phase][0] * half) for phase in (1, 2)}
+        charges = {phase: self._charges(phase) for phase in (1, 2)}
+        return systems, ends, charges
 
     def continuous(self, frequency):
         """Outputs through a period of steady state for a unit input phasor, OTAs as single poles.
@@ -615,9 +625,7 @@ class Model:
         size, half = len(self.names), 0.5 / self.fs
         omega = 2 * math.pi * frequency
         back = np.exp(-1j * omega * 2 * half)
-        systems = {phase: self._phase_system(phase) for phase in (1, 2)}
-        ends = {phase: linalg.expm(systems[phase][0] * half) for phase in (1, 2)}
-        charges = {phase: self._charges(phase) for phase in (1, 2)}
+        systems, ends, charges = self._phases
 
         # unknowns: o at the start of phase 1 (o_b of the period before, times back) is written
         # through o_b; o_a starts phase 2; Q1 and Q2 are the phases' island charges
@@ -660,8 +668,7 @@ class Model:
             augmented[:2 * size, 2 * size:] = np.eye(2 * size)
             integral = linalg.expm(augmented * half)[:2 * size, 2 * size:]
             held += np.exp(1j * omega * shift) * (integral @ states[phase])[output] / (2 * half)
-        return {"held": held, "states": states, "systems": {phase: systems[phase][0] for phase in (1, 2)},
-                "sampled": solution[o_b][output]}
+        return {"held": held, "states": states, "sampled": solution[o_b][output]}
 
     def ripple_db(self, edge, points=1001):
         gain = 20 * np.log10(np.abs(self.sampled(np.linspace(0.0, edge, points))))
@@ -767,14 +774,17 @@ class Model:
         order = np.argsort(time, kind="stable")
         level = np.zeros(time.size)
         output = self.index[self.output_ota]
+        # the output's row of each propagator, the same for every tone
+        systems, _, _ = self._phases
+        rows = {phase: np.array([linalg.expm(systems[phase][0] * offset)[output] for offset in offsets])
+                for phase in (1, 2)}
         for amplitude, frequency in tones:
             phasor = -1j * amplitude * np.exp(-2j * math.pi * frequency * tone_start)
             found = self.continuous(frequency)
             reference = np.exp(2j * math.pi * frequency * (periods / self.fs + half)) * phasor
             paths = []
             for phase in (1, 2):
-                path = np.array([(linalg.expm(found["systems"][phase] * offset) @ found["states"][phase])[output]
-                                 for offset in offsets])
+                path = rows[phase] @ found["states"][phase]
                 paths.append(np.real(np.outer(reference, path)))
             level += np.concatenate(paths, axis=1).ravel()
         time, level = time[order], level[order]

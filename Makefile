@@ -31,19 +31,36 @@ build/prescaler.vvp: build/prescaler.v
 	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.001' -s prescaler -o $@ \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/prescaler_cosim.v
 
-# high-Q biquad layout, drawn by Magic, and its picture for the documents
+# section layouts, drawn by Magic from the OTA and transmission-gate cells,
+# and their pictures for the documents
 MAGIC_RC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/run.tcl
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+SECTIONS := section1 biquad_lowq biquad_highq
 
-layout: build/layout/biquad_highq.gds
+layout: $(SECTIONS:%=build/layout/%.gds) $(SECTIONS:%=build/layout/%.spice)
 
-build/layout/biquad_highq.gds: layout/biquad_highq.tcl cells/capacitors.spice
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/biquad_highq.tcl
+build/layout/ota_core.gds: layout/ota.tcl layout/common.tcl layout/run.tcl
+	LAYOUT_SCRIPT=layout/ota.tcl $(MAGIC) < /dev/null
 
-layout_png: doc/biquad_highq_layout.png
+build/layout/tgate.gds: layout/tgate.tcl layout/common.tcl layout/run.tcl
+	LAYOUT_SCRIPT=layout/tgate.tcl $(MAGIC) < /dev/null
 
-doc/biquad_highq_layout.png: build/layout/biquad_highq.gds scripts/layout_png.py
-	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/biquad_highq.gds $@
+# The sections read the cells' .mag files, which the cells' own runs write.
+build/layout/%.gds: layout/%.tcl layout/section.tcl layout/common.tcl layout/run.tcl cells/capacitors.spice \
+  build/layout/ota_core.gds build/layout/tgate.gds
+	LAYOUT_SCRIPT=layout/$*.tcl $(MAGIC) < /dev/null
+
+# The whole-filter runs simulate this extraction, with parallel fingers merged
+# (signoff checks it against the schematic and against its own extraction).
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl belowband/fingers.py
+	LAYOUT_CELL=$* LAYOUT_SCRIPT=layout/extract.tcl $(MAGIC) < /dev/null
+	$(PYTHON) -m belowband.fingers build/layout/$*.ext.spice --name $* --out $@
+
+layout_png: $(SECTIONS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 test:
 	$(PYTHON) -m pytest -q
@@ -57,12 +74,21 @@ logic: prescaler
 flow: prescaler
 	$(PYTHON) benches/flow.py --out build/flow
 
-# every configuration, whole, with its wall time; a failed one fails the target at the end
+# every configuration, whole and side by side, with its wall time; a failed
+# one fails the target at the end. The section configurations are short, so
+# they run beside the whole filter's.
+SIGNOFF_LOGS := build/signoff_logs
 signoff: all
-	@failed=""; for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; start=$$(date +%s); \
-	  $(SIGNOFF) run $$config || failed="$$failed $$config"; \
-	  echo "== $$config: signoff wall time $$(( $$(date +%s) - start )) s"; \
+	@mkdir -p $(SIGNOFF_LOGS); failed=""; jobs=""; \
+	for config in $(CONFIGS); do \
+	  log=$(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config > $$log 2>&1; status=$$?; \
+	    echo "== $$config: signoff wall time $$(( $$(date +%s) - start )) s" >> $$log; exit $$status ) & \
+	  jobs="$$jobs $$!:$$config"; \
+	done; \
+	for job in $$jobs; do wait $${job%%:*} || failed="$$failed $${job#*:}"; done; \
+	for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; cat $(SIGNOFF_LOGS)/$$(basename $$config .toml).log; \
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 

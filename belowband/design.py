@@ -352,21 +352,45 @@ class Cell:
 
 
 def cells_for(units, spec):
-    """Whole unit cells, plus one wider cell for a fraction, with the unit's perimeter-to-area ratio.
+    """Whole unit cells, plus two equal wider cells for a fraction, with the unit's perimeter-to-area ratio.
 
     The kit's MIM model grows each side by an edge term, so a cell keeps the ratio only if P/A matches.
-    A cell under one unit can't have the unit's P/A, so the fraction is merged with one whole unit.
+    A cell under one unit can't have the unit's P/A, so the fraction is shared by two cells of one
+    unit and a half-fraction each, which the array places mirrored through its centre. A capacitor
+    under two units keeps one cell, which the array places at its centre.
     """
     side, step = spec["unit_side_um"], spec["grid_um"]
     whole = math.floor(units + 1e-9)
     fraction = units - whole
     if fraction < 0.005 or whole == 0:
         return [Cell(side, side)] * max(whole, 1)
-    share = 1 + fraction
+    edge = spec["edge_um"]
+    if whole == 1:
+        return [wide_cell(1 + fraction, side, step, edge)]
+    half = wide_cell(1 + fraction / 2, side, step, edge)
+    return [Cell(side, side)] * (whole - 2) + [half, half]
+
+
+def wide_cell(share, side, step, edge=0.0):
+    """A cell of share units (at least one) with the unit square's perimeter-to-area ratio.
+
+    Both sides sit on the drawing grid, so the widths near the exact one are tried and the one whose
+    realised size (with the kit's edge term) comes closest is kept.
+    """
     root = math.sqrt(share * share - share)
-    width = round(side * (share + root) / step) * step
-    length = round(side * share * side / width / step) * step
-    return [Cell(side, side)] * (whole - 1) + [Cell(round(width, 4), round(length, 4))]
+    exact = side * (share + root)
+    target = share * (side + edge) ** 2
+    best = None
+    for offset in range(-25, 26):
+        width = (round(exact / step) + offset) * step
+        length = round((target / (width + edge) - edge) / step) * step
+        perimeter_error = abs((width + length) / (width * length) * side / 2 - 1)
+        if perimeter_error > 2e-3:
+            continue
+        error = abs((width + edge) * (length + edge) - target)
+        if best is None or error < best[0]:
+            best = (error, width, length)
+    return Cell(round(best[1], 4), round(best[2], 4))
 
 
 def realised_units(cells, spec):

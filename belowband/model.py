@@ -258,8 +258,8 @@ def section_elements(elements, capacitors, blocks):
 def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
     """Circuit of the filter as simulated: the sections' netlists, the capacitor netlist and the top level.
 
-    The drawn high-Q biquad comes from the simulated netlist (extracted by signoff) when that holds it.
-    Its capacitors are told apart by their nets, which the schematic names: LVS has matched the two.
+    The drawn sections come from the simulated netlist (extracted, and matched by signoff) when it holds them.
+    Their capacitors are told apart by their nets, which the schematic names: LVS has matched the two.
     """
     cells = root / "cells"
     capacitors = capacitor_subckts((cells / "capacitors.spice").read_text(), blocks)

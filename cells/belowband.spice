@@ -1,8 +1,6 @@
 * Belowband top level
-.include section1.spice
-.include biquad_lowq.spice
-* biquad_highq is a listed cell of the sign-off configuration, drawn: signoff
-* supplies its extracted netlist (or with --schematic cells/biquad_highq.spice).
+* The three sections are listed cells of the sign-off configuration, drawn:
+* signoff supplies their extracted netlists (or, with --schematic, cells/*.spice).
 
 .subckt belowband vdd vss vin vout vref ibias clk range rst_n
 

@@ -1,11 +1,10 @@
 * Low-Q Fleischer-Laker biquad, F-type damping around the output integrator
 .include capacitors.spice
-.include ota.spice
 
 .subckt biquad_lowq vin vout vref p1 p1b p2 p2b p1e p1eb p2e p2eb vbn vdd vss
 
 * b1a, charges in phase 1
-xa vref vga w vbn vdd vss ota
+xa vref vga w vbn vdd vss a_n1 a_nd ota_core
 xcaf vga w cap_b1a_cf
 xat1 ta vga p1e p1eb vdd vss tgate
 xat2 ta vref p2e p2eb vdd vss tgate
@@ -21,7 +20,7 @@ xaf1 bafb vout p1 p1b vdd vss tgate
 xaf2 bafb vref p2 p2b vdd vss tgate
 
 * b1b, charges in phase 2
-xb vref vgb vout vbn vdd vss ota
+xb vref vgb vout vbn vdd vss b_n1 b_nd ota_core
 xcbf vgb vout cap_b1b_cf
 xbt1 tb vgb p2e p2eb vdd vss tgate
 xbt2 tb vref p1e p1eb vdd vss tgate
@@ -39,10 +38,4 @@ xcbd tb bbd cap_b1b_cd
 xbd1 bbd vout p2 p2b vdd vss tgate
 xbd2 bbd vref p1 p1b vdd vss tgate
 
-* wire estimates
-cwga vga vss 15f
-cwgb vgb vss 20f
-cwta ta vss 20f
-cwtb tb vss 20f
-cww w vss 30f
 .ends biquad_lowq

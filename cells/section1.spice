@@ -1,11 +1,10 @@
 * First-order section: s1a drives the output, s1b holds the last input sample
 .include capacitors.spice
-.include ota.spice
 
 .subckt section1 vin vout vref p1 p1b p2 p2b p1e p1eb p2e p2eb vbn vdd vss
 
 * s1a, charges in phase 2
-xa vref vga vout vbn vdd vss ota
+xa vref vga vout vbn vdd vss a_n1 a_nd ota_core
 xcaf vga vout cap_s1a_cf
 xat1 ta vga p2e p2eb vdd vss tgate
 xat2 ta vref p1e p1eb vdd vss tgate
@@ -26,7 +25,7 @@ xad1 bad vout p2 p2b vdd vss tgate
 xad2 bad vref p1 p1b vdd vss tgate
 
 * s1b, charges in phase 2
-xb vref vgb mem vbn vdd vss ota
+xb vref vgb mem vbn vdd vss b_n1 b_nd ota_core
 xcbf vgb mem cap_s1b_cf
 xbt1 tb vgb p2e p2eb vdd vss tgate
 xbt2 tb vref p1e p1eb vdd vss tgate
@@ -51,10 +50,4 @@ xcbd tb bbd cap_s1b_cd
 xbd1 bbd mem p2 p2b vdd vss tgate
 xbd2 bbd vref p1 p1b vdd vss tgate
 
-* wire estimates
-cwga vga vss 15f
-cwgb vgb vss 15f
-cwta ta vss 25f
-cwtb tb vss 30f
-cwmem mem vss 30f
 .ends section1

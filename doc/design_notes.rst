@@ -479,3 +479,59 @@ A plate net that no switch reached was taken as AC ground. With b2b.cw's
 bottom-plate switches removed, the model read 13.9 dB of ripple and gave no
 error. A missing OTA spectrum gave zero noise, and a value such as "15.7w"
 read as 15.7. Each now raises an error that names the net or value.
+
+Layout scripts that kept the last run's cells
+---------------------------------------------
+
+The first runs of the shared section script drew clean sections, and the
+next run after a change to the OTA failed DRC with thousands of contact
+errors. Two faults of Magic in batch did it. A script that loads its cell
+by name reads the previous run's .mag from the output folder and paints
+over it, so moved geometry stayed at its old place as well. The device
+generators name their cells with a hash that can repeat between runs, so
+the OTA's run overwrote a transistor cell that the transmission gate's run
+had written under the same name.
+
+Fix: each script deletes its cell's .mag before it draws, and every
+generated transistor is renamed after its cell and role (ota_core_pair,
+tgate_switchn and so on) before anything is written. Magic in batch also
+exits 0 after a Tcl error, so ``make layout`` runs every script through
+``layout/run.tcl``, which exits 1 on any error. A failed centroid or count
+check then fails the build (``tests/test_layout.py``).
+
+Extracted fingers and run time
+------------------------------
+
+With all three sections extracted by signoff, ``tone_1k`` at typical took
+10.5 minutes against 5.1 with only the high-Q biquad extracted (working tree
+after 5f46535). Magic extracts every finger of a transistor as a device of
+its own, which gave 138 transistors in the high-Q biquad against 38 in the
+schematic, and ngspice's time follows the transistor count.
+
+Fix: ``make layout`` extracts each section itself, flat and capacitance
+only as signoff does, and ``belowband/fingers.py`` merges parallel fingers
+into one device with nf fingers and the summed widths and junction areas.
+The configurations name this netlist as ``extracted``, so signoff matches it
+against the schematic and its own extraction. A first try extracted the
+section hierarchically and gave 5 to 15 % less capacitance on some nets to
+vss than signoff's flat extraction. A second try used ``flatten -nolabels``,
+which drops the ports as well, so the script flattens with the labels. The
+merged netlist of the high-Q biquad carries within 4 fF of signoff's
+5.09 pF of wiring, and the pole bench's output sampled once a period
+differs from signoff's netlist by at most 30 uV (typical). ``tone_1k`` at
+typical is back to 5.1 minutes, with -0.069 dB of gain and -75.5 dB of THD
+against -0.068 dB and -75.2 dB on signoff's netlist.
+
+Ngspice's ``m`` on the kit's transistors gives the same waveforms (within
+35 nV) but draws one mismatch sample for all copies, which is a finger's
+mismatch, not the device's. Hence the fingers become nf of one device.
+
+Halved fractional cells and quantisation
+----------------------------------------
+
+Splitting each capacitor's fractional cell into two mirrored halves put two
+grid roundings where there was one, and the quantisation error grew from at
+most 168 ppm to 414 ppm (b1b.cff), which moved the ideal network's 10 kHz
+attenuation by 0.09 dB. Fix: the capacitor tool tries the widths near the
+exact one on the 0.01 um grid and keeps the one whose realised size, with
+the kit's edge term, is closest. The worst error is now 39 ppm (s1b.cf).

@@ -373,3 +373,114 @@ vout, 40 mV with its input sampling switch fed from a copy of n2 as well, and
 and n2. Removing it would take a buffer or a different phasing at each
 section's output, which is no small change, so the output is specified as it
 is.
+
+Cases from the review of the drawn array
+----------------------------------------
+
+These cases were raised against the first drawn section (the high-Q biquad
+of c8e15ed to 5f46535). The repairs apply to all three sections, which are
+now drawn the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - high
+     - Cells were paired by grid index, but the rows were unevenly spaced
+       (12.4 um channels between some rows, 1.2 um between others). Seen from
+       the centre row, rows 3 and 5 sat at -28.5 and +17.3 um, so the unit
+       centroids lay 0 to 5.6 um below the centre, differently for each
+       capacitor.
+     - Every row has a channel on each side and every channel has the same
+       height, so the rows sit at one pitch (16.1 um of plate and one
+       channel) and a mirror through the map's centre is a mirror in space.
+     - ``make layout`` prints every capacitor's area-weighted centroid
+       against the array centre for all three sections and fails beyond
+       0.05 um. All 23 offsets print as 0.000 um.
+       ``tests/test_layout.py`` plants a swap of two unit cells
+       (``tests/faults/layout_map_swap.patch``) and the build fails with a
+       1.76 um offset.
+   * - L2
+     - high
+     - The fractional cells sat in rows outside the array and its dummy
+       ring, holding 11 % of cf but 41 % of ce, so ce and cf sat 49 um apart
+       and cff and b2b's feedback capacitor 66 um apart. At 5 to 10 ppm/um
+       that is a 0.02 to 0.07 % ratio error.
+     - The capacitor tool writes a fraction as two equal cells of one unit
+       and a half-fraction each, with the unit's perimeter-to-area ratio, and
+       the map places them mirrored through the centre inside the array. A
+       capacitor under two units (s1a.cin, 1.49 units) is one cell on the
+       centre. Odd unit counts take one triple whose centroid is the
+       centre. Every charged cell has charged or dummy neighbours on all
+       sides.
+     - ``tests/test_design.py`` (halves keep the unit's P/A and the value);
+       the centroid check of L1.
+   * - L3
+     - high
+     - Top-plate and bottom-plate stubs and spines crossed: an own
+       extraction gave vgb to w 8.5 fF and tb to w 14.7 fF. The w to vgb
+       path raised the high-Q section's Q by 1.07 % in the extracted block.
+     - Top-plate nets run in their own channels and on spines and switches
+       west of the array, bottom-plate nets in the other channels and east of
+       it. OTA b2a sits below the array and b2b above, and each OTA's links
+       leave west (input, reference, bias, vss) or east (output, vdd) in a
+       nested order, so no swinging wire crosses a virtual ground.
+     - The pole bench prints coupling_ff from the extracted netlist it
+       simulates, bounded by the project rows coupling_section1,
+       coupling_lowq and coupling_highq (2 fF). At typical (``signoff sim``
+       runs of the three section configurations on the working tree after
+       5f46535): 0.22, 0.32 and 0.67 fF, against 14.7 fF on the old
+       high-Q layout.
+   * - L4
+     - medium
+     - The pole bench turned the phase of one 5.5 kHz tone into a pole
+       shift with the slope taken at constant Q, so a 1 % change of Q read
+       as about 0.01 % of pole.
+     - Four tones straddle each section's pole, vout is sampled at the end
+       of phase 2, and the pole frequency and Q of the extracted and the
+       schematic run are fitted against the designed section.
+     - ``tests/test_pole.py`` (a known pole shift and a known 1 % Q change
+       are recovered). On the old layout the bench found Q 1.07 % high;
+       on the new one 0.015 % (high-Q) and 0.043 % (low-Q) at typical, in
+       the runs of L3.
+   * - L5
+     - low
+     - The 4.3 to 4.5 % of "wiring" reported on every capacitor is
+       double counting: Magic counts met4 over met3 where the capm plate
+       lies between them.
+     - The documents say so. The simulated netlists keep it, because both
+       signoff's extraction and the project's use Magic's sky130A style,
+       which has no switch for it. The term is proportional to plate area,
+       so every capacitor grows by the same share and the ratios that set
+       the response do not move. Only the absolute capacitance, and with
+       it kT/C and the OTA loads, reads about 4 % high.
+     - doc/layout.rst, "Extraction".
+   * - L6
+     - medium
+     - The clock ports sat inside the block and vin, vout and vref between
+       the OTAs, so the level above had to route over an OTA.
+     - Every port is on the boundary, one side per kind: the eight clocks
+       on the north edge, vin, vout and vref on the south edge, vdd, vss and
+       vbn on the west edge. A p-tap guard ring on vss surrounds each column
+       of transmission gates, between the gates and the OTAs.
+     - DRC and LVS of the three section configurations; the port table in
+       doc/layout.rst.
+   * - L7
+     - low
+     - The script was 726 lines with a netlist parser, a dealer, a channel
+       router and a placer.
+     - The OTA and the transmission gate are drawn once each
+       (``layout/ota.tcl``, ``layout/tgate.tcl``) and placed. Each section's
+       script gives its array as a literal map with a letter for each
+       capacitor and a dot for a dummy, and ``layout/section.tcl`` draws the
+       floorplan that the three share. The map's counts are checked
+       against ``cells/capacitors.spice``.
+     - ``tests/test_layout.py`` plants a unit typed as a dummy
+       (``tests/faults/layout_map_count.patch``) and the build fails on the
+       count.

@@ -90,14 +90,24 @@ def test_noise_meets_budget_and_prints_shares(spec, result, capsys):
     assert sum(design.ktc_noise(doubled, spec).values()) == pytest.approx(sum(result.noise.values()) / 2, rel=1e-6)
 
 
-def test_fraction_cell_keeps_perimeter_to_area(spec):
-    cells = design.cells_for(3.37, spec)
-    assert len(cells) == 3
+def test_fraction_cells_keep_perimeter_to_area(spec):
     side = spec["unit_side_um"]
-    last = cells[-1]
-    assert (last.width + last.length) / (last.width * last.length) == pytest.approx(2 / side, rel=2e-3)
+    cells = design.cells_for(3.37, spec)
+    assert cells[0] == design.Cell(side, side)
+    assert len(cells) == 3 and cells[1] == cells[2]
+    half = cells[-1]
+    assert half.width * half.length == pytest.approx(side * side * 1.185, rel=2e-3)
+    assert (half.width + half.length) / (half.width * half.length) == pytest.approx(2 / side, rel=2e-3)
     assert design.realised_units(cells, spec) == pytest.approx(3.37, rel=1e-3)
     assert design.cells_for(4.0, spec) == [design.Cell(side, side)] * 4
+
+
+def test_capacitor_under_two_units_is_one_cell(spec):
+    side = spec["unit_side_um"]
+    cells = design.cells_for(1.49, spec)
+    assert len(cells) == 1
+    assert (cells[0].width + cells[0].length) / (cells[0].width * cells[0].length) == pytest.approx(2 / side, rel=2e-3)
+    assert design.realised_units(cells, spec) == pytest.approx(1.49, rel=1e-3)
 
 
 def test_every_capacitor_at_least_one_unit(result):

@@ -61,21 +61,22 @@ def test_ideal_matches_capacitor_tool(spec, built, ideal):
 
 
 def test_known_figures(spec, ideal):
+    # figures of the quantised network: they move when the capacitor tool's cells do
     sampled = db(ideal.sampled([1e3, 10e3]))
     held = db(ideal.held([1e3, 10e3]))
     assert sampled[0] == pytest.approx(-0.056, abs=5e-4)
-    assert sampled[1] == pytest.approx(-60.15, abs=5e-3)
+    assert sampled[1] == pytest.approx(-60.157, abs=5e-3)
     assert held[0] == pytest.approx(-0.062, abs=5e-4)
-    assert held[1] == pytest.approx(-60.73, abs=5e-3)
+    assert held[1] == pytest.approx(-60.736, abs=5e-3)
     stop = np.linspace(7500.0, 25000.0, 3501)
     assert -db(ideal.sampled(stop)).max() == pytest.approx(43.0, abs=0.05)
-    assert ideal.ripple_db(5000.0) == pytest.approx(0.103, abs=1e-3)
+    assert ideal.ripple_db(5000.0) == pytest.approx(0.100, abs=1e-3)
 
     # range B is range A at half the frequency
     range_b = model.Model(ideal.circuit, ideal.blocks, FS / 2)
     held_b = db(range_b.held([1e3, 5e3]))
     assert held_b[0] == pytest.approx(-0.120, abs=1e-3)
-    assert held_b[1] == pytest.approx(-60.73, abs=5e-3)
+    assert held_b[1] == pytest.approx(-60.736, abs=5e-3)
 
 
 def test_held_output_through_the_fit(ideal):

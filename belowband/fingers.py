@@ -30,11 +30,15 @@ def split_parameters(tokens):
     return nodes, params
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 def number(text):
-    try:
-        return float(text)
-    except ValueError as error:
-        raise NetlistError(f"not a number: {text}") from error
+    """A SPICE number, with its scale suffix (Magic writes large junction areas as 1.04k)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def safe(node):

@@ -49,6 +49,14 @@ def test_other_lengths_stay_apart_and_names_are_safe():
     assert "#" not in merged and "/" not in merged.split("\n", 2)[2]
 
 
+def test_scaled_numbers():
+    assert fingers.number("1.04184k") == pytest.approx(1041.84)
+    assert fingers.number("2.5meg") == pytest.approx(2.5e6)
+    assert fingers.number("0.58") == 0.58
+    with pytest.raises(fingers.NetlistError, match="not a number"):
+        fingers.number("15.7w")
+
+
 def test_fingers_count_is_kept():
     assert fingers.count_transistors(NETLIST) == 5
     assert fingers.count_transistors(fingers.merge(NETLIST)) == 3

@@ -92,10 +92,16 @@ signoff: all
 	done; \
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
-# the tests, the sign-off and what is still open
-check: test signoff
-	@echo "== signoff/pending"
-	@cat signoff/pending
+# the tests, the sign-off and what is still open; the tests run beside the
+# sign-off and print when it ends
+check: all
+	@mkdir -p build; status=0; \
+	( $(MAKE) --no-print-directory test > build/test.log 2>&1; echo $$? > build/test.status ) & \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	wait; echo "== tests"; cat build/test.log; \
+	[ "$$(cat build/test.status)" = 0 ] || { echo "== tests failed"; status=1; }; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # the whole filter at the typical corner, range A
 # Both runs go side by side and print nothing until they end, about five and a half minutes on 8 cores.

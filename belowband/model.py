@@ -552,11 +552,17 @@ class Model:
                     if near in members and far not in members:
                         yield name, near, far, value
 
+    # Extracted wiring can tie an island to the input within a phase. Up to this share of the
+    # island's capacitance it counts in the island's total, and the input's movement through it
+    # within the phase is left out.
+    INPUT_TIE_SHARE = 1e-3
+
     def _islands(self, phase):
         """Island voltages in a phase as g = P·o + R·Q, from the charges Q and the outputs o."""
         size = len(self.names)
         total = np.zeros((size, size))
         outputs = np.zeros((size, size))
+        tied = np.zeros(size)
         for name, near, far, value in self._island_plates(phase):
             row = self.index[name]
             total[row, row] += value
@@ -568,8 +574,13 @@ class Model:
             elif role[0] == "g":
                 total[row, self.index[role[1]]] -= value
             else:
-                raise ModelError(f"{near} ties the input to {name}'s island in phase {phase}: "
-                                 "the paths within a phase take the input through sampled capacitors only")
+                tied[row] += value
+        for name in self.names:
+            row = self.index[name]
+            if tied[row] > self.INPUT_TIE_SHARE * total[row, row]:
+                raise ModelError(f"{tied[row] * 1e15:.3g} fF ties the input to {name}'s island in phase "
+                                 f"{phase}: the paths within a phase take the input through sampled "
+                                 "capacitors only")
         inverse = np.linalg.inv(total)
         return inverse @ outputs, inverse
 

@@ -535,3 +535,25 @@ most 168 ppm to 414 ppm (b1b.cff), which moved the ideal network's 10 kHz
 attenuation by 0.09 dB. Fix: the capacitor tool tries the widths near the
 exact one on the 0.01 um grid and keeps the one whose realised size, with
 the kit's edge term, is closest. The worst error is now 39 ppm (s1b.cf).
+
+The first clean-clone CI run of the drawn sections (246cdff) stopped at the
+planted layout fault of the high-Q biquad: the fault's build failed before
+LVS could judge it. With the east gates unmirrored, several nets merge, and
+Magic wrote their summed junction areas with a scale suffix (1.04184k),
+which ``belowband/fingers.py`` refused as no number. Fix: it reads SPICE
+scale suffixes, and the build of the planted fault now completes and fails
+LVS.
+
+The same run stopped the agreement bench at every corner. With the first
+section extracted, 0.2 fF of wiring joins the input (through vin and the
+input's bottom plates, closed to vin in phase 1) to s1a's virtual ground,
+and the model's paths within a phase refused any plate from the input to an
+island. Fix: up to 0.1 % of an island's capacitance, such a plate counts in
+the island's total and in the charge it takes from the input between
+phases, and only the input's movement through it within the phase is left
+out. More raises as before (``tests/test_model_settling.py``). At slow_cold
+the agreement bench then gave 0.477 dB at 10 kHz and 0.0047 dB at 4 kHz
+(``signoff sim``, working tree after 8c53983).
+
+The tests now run beside the sign-off in ``make check``, which saves their
+2.6 minutes of the CI's wall time.

@@ -149,3 +149,25 @@ def test_waveform_through_the_fit_matches_held():
     for frequency in (10e3, 4e3):
         gain = output.amplitude(frequency) / source.amplitude(frequency)
         assert gain == pytest.approx(abs(found.held([frequency])[0]), rel=1e-4)
+
+
+def test_wiring_from_the_input_to_an_island():
+    """A plate from vin to the island within the phase: a wiring-sized one is tolerated, a larger one raises."""
+    tau = 0.5e-6
+    blocks = model.Blocks(temp_c=27.0, mim_ca=2e-15, mim_dw=0.15, unity_hz=1 / (2 * math.pi * BETA[2] * tau))
+    clean = model.Model(lossy_integrator(), blocks, FS, output="x")
+    island = clean.circuit.otas["x"][1]
+    frequency = np.array([1e3, 10e3])
+
+    def with_plate(farads):
+        circuit = lossy_integrator()
+        circuit.plates.append(("vin", island, farads))
+        return model.Model(circuit, blocks, FS, output="x")
+
+    # 0.2 fF against 4 pF on the island, as in the drawn first section; the charge it takes
+    # from the input between phases still counts
+    wired = with_plate(0.2e-15)
+    assert wired.held(frequency) == pytest.approx(clean.held(frequency), rel=1e-3)
+    assert wired.held(frequency) != pytest.approx(clean.held(frequency), rel=1e-9)
+    with pytest.raises(model.ModelError, match="ties the input to x's island"):
+        with_plate(0.05 * (CF + CD) * UNIT).held(frequency)

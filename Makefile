@@ -104,9 +104,9 @@ check: all
 	exit $$status
 
 # the whole filter at the typical corner, range A
-# Both runs go side by side and print nothing until they end, about five and a half minutes on 8 cores.
+# Both runs go side by side and print nothing until they end; tone_1k alone takes about five minutes.
 typical: all
-	@echo "== tone_1k and tone_10k at typical, about five and a half minutes"
+	@echo "== tone_1k and tone_10k at typical, side by side, about five minutes each"
 	$(SIGNOFF) sim signoff/belowband.toml tone_1k tone_10k --corner typical --samples 0 -j 2
 
 # block benches and tone_1k at the crossings, outside CI

@@ -97,10 +97,10 @@ Electrical characteristics
 
 Minimum, typical and maximum are the lowest, the typical-corner and the
 highest figure over the three corners. The source column names the run and
-what it simulates. "CI" is ``.ci/run`` on a clean clone of commit e8f03f9
-(started at 14:37 UTC on 2026-12-24). In its whole-filter runs the high-Q
-biquad is its extracted layout
-(capacitance only) and the other blocks are schematics. "Model" is
+what it simulates. "CI" is ``.ci/run`` on a clean clone of commit 6d31490
+(started at 17:41 UTC on 2026-12-24). In its whole-filter runs the three
+sections are their extracted layouts (capacitance only, parallel fingers
+merged) and the clock generator and the bias cell are schematics. "Model" is
 ``belowband/model.py`` fed with block simulations at each corner in the same
 run. "Recorded" is a run of ``make recorded`` (doc/recorded_runs.rst), at the
 typical corner unless stated.
@@ -118,46 +118,46 @@ typical corner unless stated.
      - source
    * - gain at 1 kHz
      - range A, 0.8 Vpp
-     - -0.073
-     - -0.072
-     - -0.072
+     - -0.071
+     - -0.069
+     - -0.069
      - dB
-     - CI tone_1k, transistors, high-Q extracted
+     - CI tone_1k, transistors, sections extracted
    * - gain at 1 kHz
      - range A, with a 10 kHz tone
-     - -0.071
-     - -0.070
-     - -0.070
+     - -0.068
+     - -0.067
+     - -0.067
      - dB
-     - CI tone_10k, transistors, high-Q extracted
+     - CI tone_10k, transistors, sections extracted
    * - gain at 1 kHz
      - range B, with a 5 kHz tone
-     - -0.131
-     - -0.128
-     - -0.128
+     - -0.127
+     - -0.125
+     - -0.125
      - dB
-     - CI tone_b_5k, transistors, high-Q extracted
+     - CI tone_b_5k, transistors, sections extracted
    * - passband ripple, 0 to 5 kHz
      - sampled response, hold droop excluded
-     - 0.113
-     - 0.116
-     - 0.118
+     - 0.106
+     - 0.106
+     - 0.107
      - dB
-     - CI model bench, model with the extracted high-Q capacitors
+     - CI model bench, model with the extracted capacitors
    * - attenuation at 10 kHz
      - range A
-     - 59.85
      - 59.89
-     - 60.24
+     - 59.93
+     - 60.27
      - dB
-     - CI tone_10k, transistors, high-Q extracted
+     - CI tone_10k, transistors, sections extracted
    * - attenuation at 5 kHz
      - range B
-     - 60.33
-     - 60.33
-     - 60.49
+     - 60.41
+     - 60.41
+     - 60.55
      - dB
-     - CI tone_b_5k, transistors, high-Q extracted
+     - CI tone_b_5k, transistors, sections extracted
    * - weakest stopband attenuation
      - range A, from 7.5 kHz
      -
@@ -167,44 +167,44 @@ typical corner unless stated.
      - design (capacitor tool), ideal sampled response; the transistor sweep reads 43.7 dB at 8 kHz
    * - THD at 1 kHz
      - 0.8 Vpp, harmonics 2 to 5
+     - -75.8
+     - -75.5
      - -74.6
-     - -73.5
-     - -68.7
      - dB
-     - CI tone_1k, transistors, high-Q extracted
+     - CI tone_1k, transistors, sections extracted
    * - THD at 5 kHz
      - 0.8 Vpp, slow_cold
      -
      - -73.8
      -
      - dB
-     - recorded full_5k, transistors, high-Q extracted (not settled for THD, see below)
+     - recorded full_5k, transistors, high-Q extracted only (not settled for THD, see below)
    * - clock component at fs
      - at vout, range A, 0.8 Vpp at 1 kHz
-     - 0.074
-     - 0.074
-     - 0.157
+     - 0.063
+     - 0.063
+     - 0.148
      - mV
-     - CI tone_1k, transistors, high-Q extracted
+     - CI tone_1k, transistors, sections extracted
    * - output noise, 20 Hz to 5 kHz
      - range A
-     - 166
-     - 202
-     - 247
+     - 165
+     - 200
+     - 244
      - uV rms
      - CI model bench, model, estimate
    * - dynamic range
      - 0.8 Vpp against the noise above
-     - 61.2
-     - 62.9
-     - 64.6
+     - 61.3
+     - 63.0
+     - 64.7
      - dB
      - CI model bench, model, estimate
    * - output offset from injected charge
      - against vref
      - 0.03
      - 0.19
-     - 0.27
+     - 0.26
      - mV
      - CI model bench, model, estimate
    * - alias gain at fs - 1 kHz
@@ -213,21 +213,21 @@ typical corner unless stated.
      - -0.056
      -
      - dB
-     - recorded alias_a, transistors, high-Q extracted
+     - recorded alias_a, transistors, high-Q extracted only
    * - alias gain at fs - 1 kHz
      - 24 kHz in, 1 kHz out, range B
      -
      - -0.123
      -
      - dB
-     - recorded alias_b, transistors, high-Q extracted
+     - recorded alias_b, transistors, high-Q extracted only
    * - supply power
      - bias current included
-     - 312.5
-     - 350.6
-     - 390.5
+     - 313.1
+     - 350.9
+     - 390.4
      - uW
-     - CI tone_1k, transistors, high-Q extracted
+     - CI tone_1k, transistors, sections extracted
    * - sample rate
      - range A, range B
      -
@@ -240,7 +240,7 @@ The output noise and the dynamic range are estimates, because ngspice has no
 periodic noise analysis. The model takes each OTA's noise from a closed-loop
 .noise run with the capacitors of each phase, as the switched capacitors
 hold it, and adds kT/C of every switched capacitor. The OTAs give most of it
-(181 uV of the 202 uV at typical), and the specification's stretch goal of
+(179 uV of the 200 uV at typical), and the specification's stretch goal of
 66 dB is not met. A larger Miller capacitor was tried and reached 65.2 dB at
 fast_hot at best (doc/design_notes.rst). The THD at 5 kHz comes from a 4 ms run whose THD still
 fell by 4.4 dB from the window before, so it may be limited by what is left
@@ -271,9 +271,9 @@ next one.
      - source
    * - vout within 0.8 mV of its held level, range A
      - 1.08
-     - 1.06
-     - 1.18
-     - us
+     - 1.15
+     - 1.09
+     - 1.23
      - CI tone_1k, worst half period of 3 to 4 ms
    * - vout within 0.8 mV of its held level, range B
      - 1.05
@@ -283,9 +283,9 @@ next one.
      - recorded timing_b
    * - largest kick, range A
      - 128
-     - 128
-     - 125
-     - mV
+     - 123
+     - 124
+     - 120
      - CI tone_1k
    * - largest kick, range B
      - 125
@@ -295,9 +295,9 @@ next one.
      - recorded timing_b
    * - THD of one sample a period, from 2 us after the edge, range A
      - -80.8
-     - -70.1
-     - -81.2
-     - dB
+     - -83.2
+     - -82.4
+     - -77.5
      - CI tone_1k
    * - THD of one sample a period, from 2 us after the edge, range B
      - -85.3
@@ -308,7 +308,7 @@ next one.
 
 0.8 mV is 0.1 % of the 0.8 V full scale. The THD of the sampled output is
 the figure an ADC sees. The THD rows of the electrical characteristics fit
-the whole waveform, kicks included, and read 1.4 to 7.3 dB worse. The period below
+the whole waveform, kicks included, and read 1.7 to 7.8 dB worse. The period below
 is the one with the largest kick in the CI run's tone_1k at typical.
 
 .. image:: output_period.png
@@ -392,7 +392,7 @@ Curves
 ------
 
 The model at typical, with the capacitors of the simulated netlists (the
-extracted high-Q biquad included), and the transistor sweep's points
+three extracted sections), and the transistor sweep's points
 (recorded, 16 frequencies in each range). The sweep matched the earlier
 model, which held the output as an ideal staircase, within 0.011 dB in the
 passband and 0.85 dB in the stopband. The model drawn here follows the
@@ -411,10 +411,11 @@ droops by the hold's sinc, 0.14 dB at the passband edge.
 .. image:: noise.png
 
 The curves are drawn by ``make curves`` (``scripts/datasheet_curves.py`` as a
-command bench at the typical corner), run at 15:10 UTC on 2026-12-24 on the
-files committed as e8f03f9. The sweep's points are the recorded sweep of
+command bench at the typical corner), run at 18:11 UTC on 2026-12-24 on the
+files committed as 6d31490. The sweep's points are the recorded sweep of
 doc/recorded_runs.rst, made before the model followed the output's path
-within each phase.
+within each phase and before the first-order section and the low-Q biquad
+were drawn.
 
 Aliasing and the preamp
 -----------------------
@@ -433,13 +434,53 @@ attenuated by the filter as at its folded frequency.
 Layout and area
 ---------------
 
-The high-Q biquad is drawn and extracted: 113,685 um² with both OTAs, the ten
-transmission gates and a common-centroid array of 62 capacitor units' worth
-of cells with a ring of dummy units (``layout/biquad_highq.tcl``, described
-in doc/biquad_highq_layout.rst). It passes DRC and LVS in the CI run. The
-first-order section and the low-Q biquad are not drawn yet. They hold 44 and
-59 capacitor units against the high-Q section's 62, each with two OTAs, so
-the whole filter should come to about 0.3 mm² once drawn. That is an estimate
-from the drawn section, not a layout.
+The three sections are drawn and extracted (doc/layout.rst), and every
+whole-filter figure of this datasheet marked "sections extracted" runs their
+extracted netlists. Each section passes DRC (the kit's KLayout deck and
+Magic's full rules) and LVS, and its pole bench compares the extracted block
+with its schematic, in the CI run named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 12 12 12 20
+
+   * - section
+     - size (um)
+     - area (um²)
+     - gain delta at 1 kHz (dB)
+     - pole error (%)
+     - Q error (%)
+     - coupling (fF)
+   * - section1
+     - 254.6 x 426.9
+     - 108,704
+     - +0.0019 to +0.0054
+     - 0.005 to 0.034
+     -
+     - 0.22 (tb to bad)
+   * - biquad_lowq
+     - 286.2 x 426.9
+     - 122,194
+     - -0.0006 to +0.0014
+     - 0.002 to 0.018
+     - 0.03 to 0.12
+     - 0.32 (ta to vout)
+   * - biquad_highq
+     - 250.6 x 468.0
+     - 117,272
+     - +0.0004 to +0.0022
+     - 0.002 to 0.028
+     - 0.014 to 0.32
+     - 0.67 (ta to w)
+
+The ranges run over the three corners. The coupling is the largest extracted
+capacitance between a swinging net and a virtual-ground or top-plate net,
+the designed capacitors' own plates left out. The three sections come to
+0.348 mm². The clock generator, the bias cell and the prescaler are not
+drawn yet. The pictures show section1, biquad_lowq and biquad_highq.
+
+.. image:: section1_layout.png
+
+.. image:: biquad_lowq_layout.png
 
 .. image:: biquad_highq_layout.png

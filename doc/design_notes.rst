@@ -557,3 +557,10 @@ the agreement bench then gave 0.477 dB at 10 kHz and 0.0047 dB at 4 kHz
 
 The tests now run beside the sign-off in ``make check``, which saves their
 2.6 minutes of the CI's wall time.
+
+In the clean-clone CI run of 6d31490 (started at 17:41 UTC, empty HOME) all
+four configurations passed, with ``.ci/run`` taking 21 min 34 s on 8 cores
+against 28 min 55 s for e8f03f9. The whole filter's configuration took
+1262 s and the three sections' 260 to 348 s beside it. The merged
+extraction is what keeps the whole-filter benches at their earlier cost; the
+section configurations and the tests running beside it save the rest.

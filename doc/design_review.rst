@@ -110,10 +110,10 @@ Findings of the first review
        high-Q pole is budgeted at 0.2 %.
      - ``tests/test_design.py`` checks the perimeter-to-area ratio of every
        fractional cell. The extracted pole and the model's ripple come with the
-       layout and the model: the pole bench puts the extracted pole within
-       0.048 % of the schematic's at every corner, and the model's ripple
-       with the extracted capacitors is 0.113 to 0.118 dB (CI run of
-       5f2a5a2).
+       layout and the model: the pole bench puts each drawn section's
+       extracted pole within 0.034 % of the schematic's at every corner, and
+       the model's ripple with the extracted capacitors is 0.106 to 0.107 dB
+       (CI run of 6d31490).
    * - R9
      - medium
      - The smallest capacitor set gives 186 uV of kT/C noise against a 100 uV
@@ -187,8 +187,9 @@ Cases of the second review
        benches on the extracted netlist, run by CI.
      - ``signoff/biquad_highq.toml`` (kind analog): DRC in the kit's KLayout
        deck and Magic's rules, LVS, C-only extraction, the pole bench at every
-       corner and the planted layout fault ``layout_mirror_row``, caught by
-       LVS. CI runs it.
+       corner and a planted layout fault, caught by LVS
+       (``layout_unmirrored_gates`` since the sections were redrawn). CI runs
+       it, and the other two sections have configurations of their own.
 
 Cases from the review of the first landing
 ------------------------------------------
@@ -402,7 +403,7 @@ now drawn the same way.
        channel) and a mirror through the map's centre is a mirror in space.
      - ``make layout`` prints every capacitor's area-weighted centroid
        against the array centre for all three sections and fails beyond
-       0.05 um. All 23 offsets print as 0.000 um.
+       0.05 um. All 23 offsets print as 0.000 um (CI run of 6d31490).
        ``tests/test_layout.py`` plants a swap of two unit cells
        (``tests/faults/layout_map_swap.patch``) and the build fails with a
        1.76 um offset.
@@ -433,10 +434,8 @@ now drawn the same way.
        nested order, so no swinging wire crosses a virtual ground.
      - The pole bench prints coupling_ff from the extracted netlist it
        simulates, bounded by the project rows coupling_section1,
-       coupling_lowq and coupling_highq (2 fF). At typical (``signoff sim``
-       runs of the three section configurations on the working tree after
-       5f46535): 0.22, 0.32 and 0.67 fF, against 14.7 fF on the old
-       high-Q layout.
+       coupling_lowq and coupling_highq (2 fF): 0.22, 0.32 and 0.67 fF in
+       the CI run of 6d31490, against 14.7 fF on the old high-Q layout.
    * - L4
      - medium
      - The pole bench turned the phase of one 5.5 kHz tone into a pole
@@ -446,9 +445,10 @@ now drawn the same way.
        of phase 2, and the pole frequency and Q of the extracted and the
        schematic run are fitted against the designed section.
      - ``tests/test_pole.py`` (a known pole shift and a known 1 % Q change
-       are recovered). On the old layout the bench found Q 1.07 % high;
-       on the new one 0.015 % (high-Q) and 0.043 % (low-Q) at typical, in
-       the runs of L3.
+       are recovered). On the old layout the bench found Q 1.07 % high at
+       typical; on the new one the Q error is 0.014 to 0.32 % (high-Q) and
+       0.03 to 0.12 % (low-Q) over the three corners in the CI run of
+       6d31490, the largest at slow_cold.
    * - L5
      - low
      - The 4.3 to 4.5 % of "wiring" reported on every capacitor is
@@ -469,8 +469,8 @@ now drawn the same way.
        on the north edge, vin, vout and vref on the south edge, vdd, vss and
        vbn on the west edge. A p-tap guard ring on vss surrounds each column
        of transmission gates, between the gates and the OTAs.
-     - DRC and LVS of the three section configurations; the port table in
-       doc/layout.rst.
+     - DRC and LVS of the three section configurations in the CI run of
+       6d31490; the port table in doc/layout.rst.
    * - L7
      - low
      - The script was 726 lines with a netlist parser, a dealer, a channel

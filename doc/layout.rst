@@ -15,6 +15,13 @@ transistors, and the scripts paint the MIM capacitors and all the wiring.
 
 .. image:: biquad_highq_layout.png
 
+The high-Q biquad is above, the first-order section and the low-Q biquad
+below.
+
+.. image:: section1_layout.png
+
+.. image:: biquad_lowq_layout.png
+
 Floorplan
 ---------
 
@@ -44,13 +51,13 @@ met4      capacitor top plates, array stubs, section spines
 
 Every port is on the boundary, one side for each kind:
 
-=====================================  ========  ====================
-ports                                  layer     edge
-=====================================  ========  ====================
-p1e, p1eb, p2e, p2eb, p1, p1b, p2, p2b  met3      north
-vin, vout, vref                         met4      south
-vss, vdd, vbn                           met2      west
-=====================================  ========  ====================
+========================================  ========  =====
+ports                                     layer     edge
+========================================  ========  =====
+p1e, p1eb, p2e, p2eb, p1, p1b, p2, p2b    met3      north
+vin, vout, vref                           met4      south
+vss, vdd, vbn                             met2      west
+========================================  ========  =====
 
 Capacitor array
 ---------------
@@ -165,3 +172,57 @@ at 2 fF: 2 fF from w into vgb would move the high-Q section's Q by about
 0.2 %. The old high-Q layout, whose top-plate and bottom-plate wires crossed,
 had 14.7 fF between tb and w and 8.5 fF between vgb and w, and the latter
 raised its Q by 1.07 %.
+
+Sign-off figures
+----------------
+
+In the CI run of commit 6d31490 (``.ci/run`` on a clean clone, started at
+17:41 UTC on 2026-12-24), each section's configuration
+(``signoff/section1.toml``, ``signoff/biquad_lowq.toml``,
+``signoff/biquad_highq.toml``) passed DRC in the kit's KLayout deck and
+Magic's full rules, LVS of the project's merged extraction and of signoff's
+own, and its project rows at all three corners, and ended SIGNOFF PASS. The
+planted layout fault of the high-Q biquad
+(``tests/faults/layout_unmirrored_gates.patch``) was caught by LVS.
+
+The pole bench (``benches/pole.py --cell NAME``) simulates the extracted
+section and its schematic side by side at each corner, with the transistor
+clock generator and bias cell, a 1 kΩ source and 5 pF on vout. Four tones
+straddle the section's pole, vout is sampled at the end of phase 2, and the
+pole frequency and Q of each run are fitted against the designed section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - section
+     - size (um)
+     - area (um²)
+     - gain delta, 1 kHz
+     - pole error
+     - Q error
+     - coupling_ff
+   * - section1
+     - 254.6 x 426.9
+     - 108,704
+     - +0.0019 to +0.0054 dB
+     - 0.005 to 0.034 %
+     -
+     - 0.22 fF (tb, bad)
+   * - biquad_lowq
+     - 286.2 x 426.9
+     - 122,194
+     - -0.0006 to +0.0014 dB
+     - 0.002 to 0.018 %
+     - 0.03 to 0.12 %
+     - 0.32 fF (ta, vout)
+   * - biquad_highq
+     - 250.6 x 468.0
+     - 117,272
+     - +0.0004 to +0.0022 dB
+     - 0.002 to 0.028 %
+     - 0.014 to 0.32 %
+     - 0.67 fF (ta, w)
+
+The ranges run over the three corners. The extraction models no gradient and
+no mismatch, so the pole bench covers the wiring only. Matching of the
+capacitor ratios is covered by the centroid check of ``make layout``.

@@ -9,7 +9,9 @@ runs outside CI, defined in ``recorded/recorded.toml``. That file includes
 ``signoff/belowband.toml``, so the cells, the corners, the fixture and the
 three tone benches are the sign-off ones.
 
-Every run below is the whole filter on transistors. The high-Q biquad runs as
+The runs below were made before the first-order section and the low-Q
+biquad were drawn, and ``make recorded`` has not been run again since. Every
+run below is the whole filter on transistors. The high-Q biquad runs as
 its extracted netlist (capacitance only), and ``signoff sim`` reports the
 clock generator, the bias, the tgate and the OTA core as schematics, so
 section1 and the low-Q biquad are built from those schematic cells. The

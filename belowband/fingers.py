@@ -12,6 +12,8 @@ import re
 import sys
 from pathlib import Path
 
+from belowband import model
+
 DIFFUSION = ("ad", "as", "pd", "ps")
 
 
@@ -20,25 +22,22 @@ class NetlistError(Exception):
 
 
 def split_parameters(tokens):
-    nodes, params = [], {}
-    for token in tokens:
-        if "=" in token:
-            key, value = token.split("=", 1)
-            params[key.lower()] = value
-        else:
-            nodes.append(token)
-    return nodes, params
-
-
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    """Nodes (the model or value last) and lower-case parameters of an element line."""
+    if all("=" in token for token in tokens[1:]):
+        raise NetlistError(f"element without nodes: {' '.join(tokens)}")
+    nodes, last, params = model.split_instance(tokens)
+    return nodes + [last], {key.lower(): value for key, value in params.items()}
 
 
 def number(text):
-    """A SPICE number, with its scale suffix (Magic writes large junction areas as 1.04k)."""
+    """A SPICE number, with its scale suffix (Magic writes large junction areas as 1.04k).
+
+    Unlike model.number it takes no unit name after the scale, which Magic never writes.
+    """
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
     if not match:
         raise NetlistError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    return float(match.group(1)) * model.SCALES.get(match.group(2), 1.0)
 
 
 def safe(node):
@@ -73,7 +72,7 @@ def merge(text, name=None):
             out.append(line)
             continue
         if head.startswith("x") and "fet" in line:
-            nodes, params = split_parameters(tokens[1:])
+            nodes, params = split_parameters(tokens)
             if len(nodes) != 5 or any(key not in params for key in ("w", "l") + DIFFUSION):
                 raise NetlistError(f"transistor line not understood: {line}")
             if "m" in params or "nf" in params:
@@ -82,17 +81,17 @@ def merge(text, name=None):
             low, high = sorted((drain, source))
             key = (model, gate, bulk, low, high, params["w"], params["l"])
             if key not in groups:
-                groups[key] = {name: 0.0 for name in DIFFUSION} | {"count": 0}
+                groups[key] = {area: 0.0 for area in DIFFUSION} | {"count": 0}
                 order.append(key)
             group = groups[key]
             group["count"] += 1
             # junctions follow their terminal: the merged drain is the lower-named net
             sides = DIFFUSION if drain == low else ("as", "ad", "ps", "pd")
-            for name, side in zip(DIFFUSION, sides):
-                group[name] += number(params[side])
+            for area, side in zip(DIFFUSION, sides):
+                group[area] += number(params[side])
             continue
         if head[0] in "xcr":
-            nodes, params = split_parameters(tokens[1:])
+            nodes, params = split_parameters(tokens)
             out.append(" ".join([tokens[0]] + [safe(node) for node in nodes[:-1]] + nodes[-1:]
                                 + [f"{key}={value}" for key, value in params.items()]))
             continue

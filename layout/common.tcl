@@ -29,16 +29,14 @@ proc via2 {x y} { square m2 $x $y 0.19; square m3 $x $y 0.25; square via2 $x $y 
 proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
 proc via23 {x y} { via2 $x $y; via3 $x $y }
 
-proc pin {name layer x y {index ""}} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    port make {*}$index
-}
-
-# a net's name on a wire that is not a port
+# a net's name on a wire, and a port
 proc name_net {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
+}
+proc pin {name layer x y {index ""}} {
+    name_net $name $layer $x $y
+    port make {*}$index
 }
 
 # MIM capacitor, lower-left corner of the m3 plate at (x, y): m3 bottom plate
@@ -84,13 +82,16 @@ proc cell_pins {name} {
     return $result
 }
 
-# bounding box of a drawn cell, in um
-proc cell_box {name} {
-    load $name -silent
+# bounding box of the edit cell so far, and of a drawn cell, in um
+proc extent {} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     select clear
     return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+proc cell_box {name} {
+    load $name -silent
+    return [extent]
 }
 
 # Magic's device generators, one master each, drawn in a scratch cell.
@@ -167,6 +168,5 @@ proc write_cell {name} {
     set cells [lsearch -all -inline -not -regexp [cellname list allcells] {^(\(UNNAMED\)|devices|probe)$}]
     writeall force {*}$cells
     gds write $name.gds
-    lassign [box values] x1 y1 x2 y2
-    puts "$name: [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}] um"
+    puts "$name: [extent] um"
 }

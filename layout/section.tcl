@@ -14,6 +14,16 @@ set upitch 17.3
 set band 16.1
 set track 0.8
 
+# a capacitor's cells as its number of units and its list of wider cells
+proc split_cells {cells} {
+    set units 0
+    set wides {}
+    foreach cell $cells {
+        if {$cell eq {15.7 15.7}} { incr units } else { lappend wides $cell }
+    }
+    return [list $units $wides]
+}
+
 # cells of each capacitor subcircuit, from the generated netlist
 proc read_capacitors {path} {
     set stream [open $path]
@@ -62,11 +72,7 @@ proc read_map {map legend capacitors} {
     # counts against the capacitor tool
     dict for {letter info} $legend {
         lassign $info subckt top bottom
-        set unit_count 0
-        set wide_cells {}
-        foreach cell [dict get $capacitors $subckt] {
-            if {$cell eq {15.7 15.7}} { incr unit_count } else { lappend wide_cells $cell }
-        }
+        lassign [split_cells [dict get $capacitors $subckt]] unit_count wide_cells
         set drawn [expr {[dict exists $units $letter] ? [llength [dict get $units $letter]] : 0}]
         set runs [expr {[dict exists $wides $letter] ? [dict get $wides $letter] : {}}]
         if {$drawn != $unit_count || [llength $runs] != [llength $wide_cells]} {
@@ -99,9 +105,21 @@ proc channel_y {k} {
     global y_array band channel_h
     return [expr {$y_array + $k * ($band + $channel_h)}]
 }
-proc track_y {k net} {
-    global channel_nets track
-    return [expr {[channel_y $k] + 1.4 + $track * [lsearch [dict get $channel_nets $k] $net]}]
+# track i of channel k, counted from its lower vss track
+proc track_at {k i} {
+    global track
+    return [expr {[channel_y $k] + 1.4 + $track * $i}]
+}
+
+# the other side of a row
+proc opposite {side} { return [expr {$side eq "up" ? "down" : "up"}] }
+
+# widen the span {low high} kept in an array element by a value
+proc widen {spans key value} {
+    upvar $spans span
+    if {![info exists span($key)]} { set span($key) [list $value $value] }
+    lassign $span($key) low high
+    set span($key) [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
 }
 
 # one cell: plate lower-left at (x, y); stubs to its two channels. An
@@ -120,7 +138,7 @@ proc cap_cell {letter r up_x down_x x y w l} {
     set yrow [row_y $r]
     foreach {plate net} [list top $top bottom $bottom] {
         set side [top_side $r]
-        if {$plate eq "bottom"} { set side [expr {$side eq "up" ? "down" : "up"}] }
+        if {$plate eq "bottom"} { set side [opposite $side] }
         set k [channel_of $r $side]
         set nets [dict get $channel_nets $k]
         if {$net eq "vss"} {
@@ -128,7 +146,7 @@ proc cap_cell {letter r up_x down_x x y w l} {
         } else {
             set index [lsearch $nets $net]
         }
-        set ty [expr {[channel_y $k] + 1.4 + $track * $index}]
+        set ty [track_at $k $index]
         if {$side eq "up"} {
             set xs [expr {$up_x + ($plate eq "top" ? 2.35 : 0.5)}]
             set edge [expr {$y + $l + 0.4}]
@@ -148,10 +166,7 @@ proc cap_cell {letter r up_x down_x x y w l} {
             vwire m4 $xs $tab $ty 0.5
         }
         via3 $xs $ty
-        set key $k,$net
-        if {![info exists track_end($key)]} { set track_end($key) [list $xs $xs] }
-        lassign $track_end($key) low high
-        set track_end($key) [list [expr {min($low, $xs)}] [expr {max($high, $xs)}]]
+        widen track_end $k,$net $xs
     }
 }
 
@@ -176,10 +191,7 @@ proc spine_x {net side} {
 
 proc spine_use {net side y} {
     global spine_span
-    set key $side,$net
-    if {![info exists spine_span($key)]} { set spine_span($key) [list $y $y] }
-    lassign $spine_span($key) low high
-    set spine_span($key) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    widen spine_span $side,$net $y
 }
 
 # ----------------------------------------------------------------------------
@@ -217,7 +229,7 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
                 set r [lindex $place 0]
                 set side [top_side $r]
                 dict lappend used [channel_of $r $side] $top
-                dict lappend used [channel_of $r [expr {$side eq "up" ? "down" : "up"}]] $bottom
+                dict lappend used [channel_of $r [opposite $side]] $bottom
             }
         }
     }
@@ -235,9 +247,8 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     set channel_h [expr {1.2 + $track * $most - 0.4 + 1.2}]
 
     set west_spines [concat vss $top_nets vref vbn vdd]
-    set east_spines [concat vss $bottom_nets]
-    foreach net {vin vout vref vdd} { if {[lsearch $east_spines $net] < 0} { lappend east_spines $net } }
-    set east_spines [concat [lsearch -all -inline -not -regexp $east_spines {^(vin|vout|vref|vdd)$}] vin vout vref vdd]
+    set east_spines [concat [lsearch -all -inline -not -regexp [concat vss $bottom_nets] {^(vin|vout|vref|vdd)$}] \
+        vin vout vref vdd]
 
     # array
     set x_array 0.0
@@ -252,8 +263,7 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     }
     foreach letter [dict keys $wides] {
         set subckt [lindex [dict get $legend $letter] 0]
-        set cells {}
-        foreach cell [dict get $capacitors $subckt] { if {$cell ne {15.7 15.7}} { lappend cells $cell } }
+        lassign [split_cells [dict get $capacitors $subckt]] unit_count cells
         foreach run [dict get $wides $letter] cell $cells {
             lassign $run r c k
             lassign $cell w l
@@ -289,9 +299,9 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     set east_edge [spine_x vss east]
     dict for {k nets} $channel_nets {
         foreach net [lsort -unique $nets] {
-            set y [track_y $k $net]
+            set y [track_at $k [lsearch $nets $net]]
             if {$net eq "vss"} {
-                foreach y [list [track_y $k vss] [expr {[track_y $k vss] + $track * ([llength $nets] - 1)}]] {
+                foreach y [list [track_at $k 0] [track_at $k [expr {[llength $nets] - 1}]]] {
                     hwire m3 [expr {$west_edge - 0.25}] [expr {$east_edge + 0.25}] $y 0.4
                     foreach side {west east} { via3 [spine_x vss $side] $y; spine_use vss $side $y }
                 }
@@ -314,7 +324,6 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     # OTAs: a below the array upside down, b above it, pins facing the array.
     # Links leaving west and east are nested so that none crosses another.
     set x_ota [expr {$x_array + $array_w / 2.0 - ($ox1 + $ox2) / 2.0}]
-    set link_levels {vss vdd inn out inp {} vbn {}}
     set band_h [expr {1.0 + 4 * $track + 1.0}]
     foreach {which inst} $otas {
         lassign $inst inn out
@@ -329,7 +338,6 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
             place_cell ota_core $x_ota $y_ota
             set dir -1
         }
-        set ota_y($which) $y_ota
         foreach {port net side level} [list vss vss west 0 inn $inn west 1 inp vref west 2 vbn vbn west 3 \
                                            vdd vdd east 0 out $out east 1] {
             set xp [expr {$x_ota + [lindex [dict get $ota_pins $port] 0]}]
@@ -344,7 +352,6 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
 
     # transmission gates in the row bands, never beside a channel, west ones
     # facing east and east ones mirrored; clock and supply lines outside them
-    set tg_w [expr {$tx2 - $tx1}]
     set x_tg(west) [expr {[spine_x vdd west] - 3.0 - $tx2}]
     set x_tg(east) [expr {[spine_x vdd east] + 3.0 + $tx2}]
     foreach side {west east} {
@@ -403,7 +410,7 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     }
 
     # south rails join the two sides' vss, vdd and vref below OTA a
-    lassign [place_extent] bx1 by1 bx2 by2
+    lassign [extent] bx1 by1 bx2 by2
     set y_rail [expr {$by1 - 3.0}]
     foreach net {vss vdd vref} {
         hwire m2 [spine_x $net west] [spine_x $net east] $y_rail 0.6
@@ -423,7 +430,6 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     }
 
     # guard rings round the gate columns, tied to vss
-    lassign [place_extent] bx1 by1 bx2 by2
     foreach side {west east} {
         set xs [list $x_line($side,vdd) [expr {$x_tg($side) + ($side eq "west" ? $tx2 : -$tx2)}]]
         set ring_x1 [expr {[tcl::mathfunc::min {*}$xs] - 1.5}]
@@ -432,7 +438,7 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     }
 
     # clock lines north to the boundary, ports on the boundary
-    lassign [place_extent] bx1 by1 bx2 by2
+    lassign [extent] bx1 by1 bx2 by2
     set north [expr {$by2 + 1.0}]
     foreach side {west east} {
         foreach clk $clocks_of($side) {
@@ -452,13 +458,6 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     }
 
     write_cell $name
-}
-
-proc place_extent {} {
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
 # p-tap ring 1 um wide, li over its contacts, m1 down to the vss line

@@ -77,3 +77,9 @@ def test_command_fails_on_a_netlist_without_transistors(tmp_path):
     source.write_text(".subckt empty a b\nC0 a b 1f\n.ends\n")
     assert fingers.main([str(source), "--out", str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_second_subcircuit_keeps_its_name():
+    merged = fingers.merge(NETLIST + NETLIST.replace("demo_flat", "other_flat"))
+    assert ".subckt demo_flat in out vdd vss" in merged
+    assert ".subckt other_flat in out vdd vss" in merged

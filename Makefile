@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all capacitors prescaler layout layout_png test signoff check typical clean
+.PHONY: all capacitors prescaler sections layout layout_png test signoff check typical clean
 
 all: capacitors prescaler layout
 
@@ -38,7 +38,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/run.tcl
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 SECTIONS := section1 biquad_lowq biquad_highq
 
-layout: $(SECTIONS:%=build/layout/%.gds) $(SECTIONS:%=build/layout/%.spice)
+sections: $(SECTIONS:%=build/layout/%.gds) $(SECTIONS:%=build/layout/%.spice)
+
+layout: sections build/layout/clockgen.gds build/layout/clockgen.spice build/layout/bias.gds \
+  build/layout/belowband_core.gds build/layout/belowband_core.spice build/layout/belowband_core.lef
 
 build/layout/ota_core.gds: layout/ota.tcl layout/common.tcl layout/run.tcl
 	LAYOUT_SCRIPT=layout/ota.tcl $(MAGIC) < /dev/null
@@ -46,10 +49,24 @@ build/layout/ota_core.gds: layout/ota.tcl layout/common.tcl layout/run.tcl
 build/layout/tgate.gds: layout/tgate.tcl layout/common.tcl layout/run.tcl
 	LAYOUT_SCRIPT=layout/tgate.tcl $(MAGIC) < /dev/null
 
+build/layout/clockgen.gds: layout/clockgen.tcl layout/common.tcl layout/run.tcl
+	LAYOUT_SCRIPT=layout/clockgen.tcl $(MAGIC) < /dev/null
+
 # The sections read the cells' .mag files, which the cells' own runs write.
 build/layout/%.gds: layout/%.tcl layout/section.tcl layout/common.tcl layout/run.tcl cells/capacitors.spice \
   build/layout/ota_core.gds build/layout/tgate.gds
 	LAYOUT_SCRIPT=layout/$*.tcl $(MAGIC) < /dev/null
+
+build/layout/bias.gds: layout/bias.tcl layout/common.tcl layout/run.tcl
+	LAYOUT_SCRIPT=layout/bias.tcl $(MAGIC) < /dev/null
+
+# the analog core places the drawn cells as they are in build/layout
+build/layout/belowband_core.gds: layout/core.tcl layout/common.tcl layout/run.tcl \
+  $(SECTIONS:%=build/layout/%.gds) build/layout/clockgen.gds build/layout/bias.gds
+	LAYOUT_SCRIPT=layout/core.tcl $(MAGIC) < /dev/null
+
+build/layout/belowband_core.lef: build/layout/belowband_core.gds layout/lef.tcl
+	LAYOUT_CELL=belowband_core LAYOUT_SCRIPT=layout/lef.tcl $(MAGIC) < /dev/null
 
 # The whole-filter runs simulate this extraction, with parallel fingers merged
 # (signoff checks it against the schematic and against its own extraction).
@@ -57,7 +74,7 @@ build/layout/%.spice: build/layout/%.gds layout/extract.tcl belowband/fingers.py
 	LAYOUT_CELL=$* LAYOUT_SCRIPT=layout/extract.tcl $(MAGIC) < /dev/null
 	$(PYTHON) -m belowband.fingers build/layout/$*.ext.spice --name $* --out $@
 
-layout_png: $(SECTIONS:%=doc/%_layout.png)
+layout_png: $(SECTIONS:%=doc/%_layout.png) doc/belowband_core_layout.png doc/clockgen_layout.png
 
 doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
@@ -133,7 +150,7 @@ crossings: all
 # Every step runs even when another fails, so one run gives every figure.
 RECORDED_JOBS ?= 3
 RECORDED_OUT ?= build/recorded
-RECORDED_STEPS := convergence full_scale alias sweep timing supply recovery events
+RECORDED_STEPS := convergence full_scale alias sweep timing supply folded clock_range recovery events
 RECORDED_CORNERS := typical,slow_cold,fast_hot
 RECORDED_convergence := tone_1k tone_10k tone_b_5k tone_1k_tight tone_10k_tight tone_b_5k_tight --corner typical
 RECORDED_full_scale := full_5k --corner slow_cold
@@ -142,6 +159,8 @@ RECORDED_sweep := sweep_a1 sweep_a2 sweep_a3 sweep_a4 sweep_b1 sweep_b2 sweep_b3
 RECORDED_timing := timing_b --corner $(RECORDED_CORNERS)
 RECORDED_supply := psrr_a psrr_b --corner $(RECORDED_CORNERS)
 RECORDED_recovery := overrange --corner $(RECORDED_CORNERS)
+RECORDED_folded := supply_a1 supply_a2 --corner $(RECORDED_CORNERS)
+RECORDED_clock_range := $(foreach clock,40k 200k,$(foreach range,a b,$(foreach kind,tone atten,clock_$(clock)_$(range)_$(kind)))) --corner $(RECORDED_CORNERS)
 RECORDED_events := reset range_change --corner $(RECORDED_CORNERS)
 
 .PHONY: recorded recorded_decks recorded_report $(addprefix recorded_,$(RECORDED_STEPS))

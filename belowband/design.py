@@ -411,22 +411,33 @@ def loads(network, spec, output_pf=5.0):
     """Capacitance (pF) each OTA sees in each phase: feedback, at its inverting input, and at its output.
 
     A switched capacitor counts at the input in its OTA's own phase, and at its source's output in
-    the phase its bottom plate sits there. Unswitched capacitors count in both phases.
+    the phase its bottom plate sits there. Unswitched capacitors count in both phases. A direct
+    capacitor fed from its own OTA (the damping of s1a, s1b and b1b) joins the output to the
+    island in that OTA's phase, so there it is feedback and neither input nor load.
     """
     unit = unit_farads(spec) * 1e12
     table = {}
     for ota in network.otas:
         for phase in (1, 2):
-            cin = sum(cap.value for cap in network.group(ota.name)
-                      if cap.kind == "unswitched" or cap.switched and phase == ota.phase)
+            feedback = network.feedback(ota.name).value
+            cin = 0.0
+            for cap in network.group(ota.name):
+                if cap.kind == "feedback":
+                    continue
+                if cap.source == ota.name and cap.kind == "direct" and phase == ota.phase:
+                    feedback += cap.value
+                elif cap.kind == "unswitched" or cap.switched and phase == ota.phase:
+                    cin += cap.value
             cout = output_pf if ota.name == "b2b" else 0.0
             for cap in network.caps:
                 if cap.source != ota.name or cap.kind == "feedback":
                     continue
                 owner = network.ota(cap.ota).phase
+                if cap.ota == ota.name and cap.kind == "direct":
+                    continue
                 bottom_here = {"unswitched": True, "direct": phase == owner, "sampled": phase != owner}[cap.kind]
                 cout += cap.value * unit * bottom_here
-            table[(ota.name, phase)] = (network.feedback(ota.name).value * unit, cin * unit, cout)
+            table[(ota.name, phase)] = (feedback * unit, cin * unit, cout)
     return table
 
 

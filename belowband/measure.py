@@ -416,6 +416,13 @@ def measure(path, freq, start, stop, figures, tone_column=None, out_column=2,
     if needs_tone and tone_column is None:
         raise MeasureError(f"{', '.join(sorted(needs_tone))} needs the tone vector (--tone-column)")
 
+    # Either slip reads as a good figure: a gain of the input against itself,
+    # or a reference gain that is the attenuation with its sign turned.
+    if needs_tone and tone_column == out_column:
+        raise MeasureError(f"the tone column and the output column are both {out_column}")
+    if ref is not None and _same(ref, freq):
+        raise MeasureError(f"reference {ref:g} Hz equals the test frequency")
+
     # Fitted frequencies
     harmonics = [k * freq for k in HARMONICS]
     others = [f for f in (ref, fs) if f is not None]

@@ -14,6 +14,7 @@ from belowband import design
 BOLTZMANN = design.BOLTZMANN
 ROOT = Path(__file__).resolve().parent.parent
 SECTIONS = ("section1", "biquad_lowq", "biquad_highq")
+CORE = "belowband_core"
 OUTPUT = "b2b"
 
 # Clock nets of the sections, with the phase in which a switch on them is closed.
@@ -225,17 +226,22 @@ def capacitor_subckts(text, blocks):
     return values
 
 
-def section_elements(elements, capacitors, blocks):
-    """Plates, switches and OTA nets of one section's elements, and the capacitor instances by name."""
+def section_elements(elements, capacitors, blocks, rename=str):
+    """Plates, switches and OTA nets of one section's elements, and the capacitor instances by name.
+
+    A transistor is a switch when its gate is a clock line and it is a low-threshold device, as
+    every transmission gate's are. The clock generator's own gates on those lines are not.
+    """
     plates, switches, named, quiet = [], [], {}, set()
     for tokens in elements:
         kind = tokens[0][0]
         if kind == "c":
-            plates.append((tokens[1], tokens[2], number(tokens[3])))
+            plates.append((rename(tokens[1]), rename(tokens[2]), number(tokens[3])))
             continue
         if kind != "x":
             continue
         nodes, model, params = split_instance(tokens)
+        nodes = [rename(node) for node in nodes]
         if model.startswith("cap_"):
             if model not in capacitors:
                 raise ModelError(f"capacitor {model} is not in the capacitor netlist")
@@ -248,62 +254,128 @@ def section_elements(elements, capacitors, blocks):
             if nodes[2] not in CLOCKS:
                 raise ModelError(f"tgate {tokens[0]} has no clock of the sections ({nodes[2]})")
             switches.append((nodes[0], nodes[1], CLOCKS[nodes[2]]))
-        elif "fet" in model and nodes[1] in CLOCKS:
+        elif "fet" in model and model.endswith("_lvt") and nodes[1] in CLOCKS:
             switches.append((nodes[0], nodes[2], CLOCKS[nodes[1]]))
         else:
             quiet.update(nodes)
     return plates, switches, named, quiet
 
 
+def section_instances(cells, top_name="belowband"):
+    """The sections under the top level: (instance, section, nodes in top-level nets).
+
+    The top holds the sections either directly or through the analog core, whose ports are
+    mapped on to the top's nets. Returns also the core's instance and its port map, if any.
+    """
+    _, top = read_subckts((cells / f"{top_name}.spice").read_text())[top_name]
+    found, core = [], None
+    for instance in top:
+        nodes, model, _ = split_instance(instance)
+        if model in SECTIONS:
+            found.append((instance[0], model, nodes))
+        elif model == CORE:
+            ports, inner = read_subckts((cells / f"{CORE}.spice").read_text())[CORE]
+            if len(ports) != len(nodes):
+                raise ModelError(f"{CORE}: {len(ports)} ports, {len(nodes)} nodes at {instance[0]}")
+            outside = dict(zip(ports, nodes))
+            core = (instance[0], outside)
+            for tokens in inner:
+                inner_nodes, inner_model, _ = split_instance(tokens) if tokens[0][0] == "x" else ([], "", {})
+                if inner_model in SECTIONS:
+                    found.append((tokens[0], inner_model, [outside.get(node, node) for node in inner_nodes]))
+    return top, found, core
+
+
 def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
     """Circuit of the filter as simulated: the sections' netlists, the capacitor netlist and the top level.
 
-    The drawn sections come from the simulated netlist (extracted, and matched by signoff) when it holds them.
-    Their capacitors are told apart by their nets, which the schematic names: LVS has matched the two.
+    The drawn sections come from the simulated netlist (extracted, and matched by signoff) when it holds them,
+    one by one or as the flat extraction of the analog core. Their capacitors are told apart by their nets,
+    which the schematic names: LVS has matched the two. In the core's extraction a section's net carries
+    the section's instance name (xs1.vga), and a net that leaves it the core's name.
     """
     cells = root / "cells"
     capacitors = capacitor_subckts((cells / "capacitors.spice").read_text(), blocks)
     simulated = read_subckts(Path(netlist).read_text()) if netlist else {}
-    _, top = read_subckts((cells / "belowband.spice").read_text())["belowband"]
+    top, sections, core = section_instances(cells)
+    if not sections:
+        raise ModelError("the top level holds no section")
+    flat = core is not None and CORE in simulated
+
+    def net(name, prefix, outside):
+        return outside.get(name, name if name in GROUNDS else f"{prefix}.{name}")
 
     otas, plates, switches, quiet = {}, [], [], set()
     switched = {ota.name: 0.0 for ota in network.otas}
     phase = {ota.name: ota.phase for ota in network.otas}
-    for instance in top:
-        nodes, model, _ = split_instance(instance)
-        if model not in SECTIONS:
-            # nets of the clock and bias blocks
-            quiet.update(nodes)
-            continue
+    named_nets = []
+    for prefix, model, nodes in sections:
         schematic = read_subckts((cells / f"{model}.spice").read_text())[model]
-        ports, elements = simulated.get(model, schematic)
-        if len(ports) != len(nodes):
-            raise ModelError(f"{model}: {len(ports)} ports, {len(nodes)} nodes at {instance[0]}")
-        outside = dict(zip(ports, nodes))
-
-        def net(name, prefix=instance[0]):
-            return outside.get(name, name if name in GROUNDS else f"{prefix}.{name}")
-
+        if len(schematic[0]) != len(nodes):
+            raise ModelError(f"{model}: {len(schematic[0])} ports, {len(nodes)} nodes at {prefix}")
+        outside = dict(zip(schematic[0], nodes))
         _, _, named, _ = section_elements(schematic[1], capacitors, blocks)
+        named_nets.append((prefix, outside, named))
+        if flat:
+            continue
+        ports, elements = simulated.get(model, schematic)
+        if ports != schematic[0]:
+            raise ModelError(f"{model}: simulated ports {ports} differ from the schematic's")
         own_plates, own_switches, _, own_quiet = section_elements(elements, capacitors, blocks)
-        plates += [(net(a), net(b), value) for a, b, value in own_plates]
-        switches += [(net(a), net(b), closed) for a, b, closed in own_switches]
-        quiet |= {net(name) for name in own_quiet}
+        plates += [(net(a, prefix, outside), net(b, prefix, outside), value) for a, b, value in own_plates]
+        switches += [(net(a, prefix, outside), net(b, prefix, outside), closed) for a, b, closed in own_switches]
+        quiet |= {net(name, prefix, outside) for name in own_quiet}
+
+    if flat:
+        ports, elements = simulated[CORE]
+        _, outside = core
+        ports_of = {prefix: inner for prefix, inner, _ in named_nets}
+        # Magic names a placed section's nets after its use (section1_0.vga) unless the use is
+        # given the schematic's instance name; the core holds one use of each section.
+        instance_of = {model: prefix for prefix, model, _ in sections}
+
+        def flat_net(name):
+            if name in outside:
+                return outside[name]
+            prefix, _, inner = name.partition(".")
+            use = re.fullmatch(r"(\w+)_\d+", prefix)
+            if prefix not in ports_of and use and use.group(1) in instance_of:
+                prefix = instance_of[use.group(1)]
+            if not inner or prefix not in ports_of:
+                return name
+            return ports_of[prefix].get(inner, f"{prefix}.{inner}")
+
+        own_plates, own_switches, _, own_quiet = section_elements(elements, capacitors, blocks, flat_net)
+        if ports != list(outside):
+            raise ModelError(f"{CORE}: simulated ports {ports} differ from the schematic's")
+        plates, switches, quiet = own_plates, own_switches, own_quiet
+    else:
+        for tokens in top:
+            if tokens[0][0] == "x":
+                nodes, model, _ = split_instance(tokens)
+                if model not in SECTIONS:
+                    # nets of the logic, the clock and bias blocks
+                    quiet.update(nodes)
+
+    for prefix, outside, named in named_nets:
         for cap in network.caps:
             key = design.subcircuit_name(cap)
             if key not in named:
                 continue
-            top_net, bottom_net = named[key]
+            top_net, bottom_net = (net(name, prefix, outside) for name in named[key])
             if cap.kind == "feedback":
-                otas[cap.ota] = (phase[cap.ota], net(top_net), net(bottom_net))
+                otas[cap.ota] = (phase[cap.ota], top_net, bottom_net)
             if cap.switched:
-                switched[cap.ota] += sum(value for a, b, value in own_plates if {a, b} == {top_net, bottom_net})
+                switched[cap.ota] += sum(value for a, b, value in plates if {a, b} == {top_net, bottom_net})
 
     for tokens in top:
         if tokens[0][0] == "c":
             plates.append((tokens[1], tokens[2], number(tokens[3])))
     if missing := [ota.name for ota in network.otas if ota.name not in otas]:
         raise ModelError(f"no feedback capacitor found for {', '.join(missing)}")
+    if missing := [ota.name for ota in network.otas
+                   if not any(otas[ota.name][1] in (a, b) for a, b, _ in plates)]:
+        raise ModelError(f"the simulated netlist has no plate on the island of {', '.join(missing)}")
     return Circuit(otas, plates, switches, source="vin", switched=switched, quiet=quiet)
 
 

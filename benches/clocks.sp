@@ -34,7 +34,10 @@ cwfs clk_fs 0 20f
 
 * phase line load
 * The filter puts 6 to 15 tgates on a line. We load every line with 24 and
-* the top level's 150 fF wire estimate to keep margin for later sections.
+* with the heaviest line of the core's extraction (p1b, 309 fF of wiring,
+* the clock generator's and the sections' own included), true and
+* complement alike.
+.param cline=310f
 .subckt phase_load clk clkb ref vdd vss
 x1 ref ref clk clkb vdd vss tgate
 x2 ref ref clk clkb vdd vss tgate
@@ -60,8 +63,8 @@ x21 ref ref clk clkb vdd vss tgate
 x22 ref ref clk clkb vdd vss tgate
 x23 ref ref clk clkb vdd vss tgate
 x24 ref ref clk clkb vdd vss tgate
-cwire clk vss 150f
-cwireb clkb vss 150f
+cwire clk vss {cline}
+cwireb clkb vss {cline}
 .ends phase_load
 
 xl1 p1 p1b ref vdd 0 phase_load

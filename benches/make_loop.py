@@ -15,8 +15,7 @@ def load_table():
     """OTA and phase: Cf, Cin, Cl in pF at typical, from the capacitor tool."""
     spec = design.read_spec(ROOT / "spec" / "filter.toml")
     built = design.design(spec).built
-    # an empty side still has switch and wire capacitance, 50 fF here
-    return {f"{ota}_p{phase}": tuple(round(max(value, 0.05), 3) for value in values)
+    return {f"{ota}_p{phase}": tuple(round(value, 3) for value in values)
             for (ota, phase), values in design.loads(built, spec).items()}
 
 
@@ -64,10 +63,13 @@ def netlist():
             f"iz_{name} 0 o_{name} dc 0 ac 0",
             f"xcf_{name} g_{name} y_{name} sky130_fd_pr__cap_mim_m3_1"
             f" w={{sqrt(cf_{name}*500)-0.15}} l={{sqrt(cf_{name}*500)-0.15}}",
-            f"xcin_{name} g_{name} vref sky130_fd_pr__cap_mim_m3_1"
-            f" w={{sqrt(cin_{name}*500)-0.15}} l={{sqrt(cin_{name}*500)-0.15}}",
-            f"xcl_{name} y_{name} 0 sky130_fd_pr__cap_mim_m3_1"
-            f" w={{sqrt(cl_{name}*500)-0.15}} l={{sqrt(cl_{name}*500)-0.15}}",
+        ]
+        # an empty side keeps only its wire estimate
+        for cap, ends, value in (("cin", f"g_{name} vref", cin), ("cl", f"y_{name} 0", cl)):
+            if value > 0:
+                lines.append(f"x{cap}_{name} {ends} sky130_fd_pr__cap_mim_m3_1"
+                             f" w={{sqrt({cap}_{name}*500)-0.15}} l={{sqrt({cap}_{name}*500)-0.15}}")
+        lines += [
             f"cwg_{name} g_{name} 0 {WIRE_INN}f",
             f"cwo_{name} y_{name} 0 {WIRE_OUT}f",
             f"lf_{name} y_{name} g_{name} 1g",

@@ -164,11 +164,11 @@ vfs clk_fs 0 pulse(0 {{vdd}} 10u 1n 1n {high}u {period}u)
 xgen clk_fs p1 p1b p2 p2b p1e p1eb p2e p2eb vdd 0 clockgen
 cwfs clk_fs 0 20f
 
-* phase line load as in the clocks bench, 24 tgates and 150 fF a line
+* phase line load as in the clocks bench, 24 tgates and 310 fF a line
 .subckt phase_load clk clkb ref vdd vss
 {tgates}
-cwire clk vss 150f
-cwireb clkb vss 150f
+cwire clk vss 310f
+cwireb clkb vss 310f
 .ends phase_load
 
 xl1 p1 p1b ref vdd 0 phase_load

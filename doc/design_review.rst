@@ -328,8 +328,10 @@ timing was not given.
        printed with no row.
      - Drift figures of its transistor gains and three project rows, as the
        tone benches have.
-     - Rows settled_agreement_10k, settled_agreement_4k and
-       clock_faults_agreement: 0.13, 0.48 and 0.07 dB against the ideal network's 0.83, 0.51 and 0.87 dB, and 0.0019, 0.0046 and 0.0011 dB at 4 kHz (CI run of e8f03f9)DRIFT.
+     - Rows settled_agreement_10k (within 1 dB), settled_agreement_4k
+       (within 0.02 dB) and clock_faults_agreement (0) at every corner of
+       every CI run. Their figures are in the generated results tables of
+       the README and doc/results.rst, which name their run.
    * - W7
      - medium
      - The dead time was typed in (1 us), and the tests used an infinite
@@ -451,7 +453,7 @@ now drawn the same way.
        6d31490, the largest at slow_cold.
    * - L5
      - low
-     - The 4.3 to 4.5 % of "wiring" reported on every capacitor is
+     - The 4.2 % of "wiring" reported on every capacitor is
        double counting: Magic counts met4 over met3 where the capm plate
        lies between them.
      - The documents say so. The simulated netlists keep it, because both

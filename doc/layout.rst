@@ -1,29 +1,106 @@
-Section layouts
-===============
+Layout
+======
 
-The three sections are drawn by short Magic scripts and built by
-``make layout`` into ``build/layout``. Every section is the same floorplan
-around its own capacitor array, so the scripts share
-``layout/section.tcl``, and each section's own script
+Belowband's analog core is one macro, ``belowband_core``, drawn by short
+Magic scripts and built by ``make layout`` into ``build/layout``. It holds
+the three sections, the clock generator and the bias cell, and a sensor
+chip's top level places it beside the prescaler's routed macro. Every
+section is the same floorplan around its own capacitor array, so the
+section scripts share ``layout/section.tcl``, and each section's own script
 (``layout/section1.tcl``, ``layout/biquad_lowq.tcl``,
 ``layout/biquad_highq.tcl``) gives only its array map, which capacitor each
-letter is, and its switches. The OTA (``layout/ota.tcl``) and the
-transmission gate (``layout/tgate.tcl``) are drawn once as cells of their
-own and placed by every section. Magic's device generators draw the
-transistors, and the scripts paint the MIM capacitors and all the wiring.
-``make layout_png`` draws the pictures below from the GDS.
+letter is, and its switches. The OTA (``layout/ota.tcl``), the transmission
+gate (``layout/tgate.tcl``), the clock generator (``layout/clockgen.tcl``)
+and the bias cell (``layout/bias.tcl``) are drawn once as cells of their
+own and placed. ``layout/core.tcl`` places the blocks and wires them.
+Magic's device generators draw the transistors, and the scripts paint the
+MIM capacitors and all the wiring. ``make layout_png`` draws the pictures
+below from the GDS.
+
+.. image:: belowband_core_layout.png
+
+The core is above: the three sections in a row, the clock generator
+centred above them and the bias cell at the south-west corner. The
+sections follow, high-Q biquad first.
 
 .. image:: biquad_highq_layout.png
-
-The high-Q biquad is above, the first-order section and the low-Q biquad
-below.
 
 .. image:: section1_layout.png
 
 .. image:: biquad_lowq_layout.png
 
-Floorplan
+Analog core
+-----------
+
+The sections stand west to east in cascade order with their bottoms
+aligned, so each section's output meets the next one's input in a short
+south channel. The bias cell sits west of section1 and the clock generator
+above the middle section. Between the clock generator and the sections an
+m2 clock bus carries the four true and complement pairs, each pair side by
+side and the same length, between vss tracks, with m3 drops to every
+section's clock pins and m3 vss shields beside each group of drops. The
+bus runs above the sections' north edges, so no clock line crosses an
+array or a virtual ground. The south channel holds the 3 um vdd and vss
+straps, the bias line and vref each between vss tracks, and the n1 and n2
+links. m4 straps at the west edge carry vdd and vss up to the clock
+generator. Each placed cell takes its schematic instance name (xs1, xb1,
+xb2, xclockgen, xbias), so the flat extraction names a section's inner
+nets as the schematic does (xs1.vga) and benches probe them by that name.
+
+The core is 852.82 x 534.54 um (455,870 um²). Its ports lie on the
+boundary, labelled on metal:
+
+======  =========  =====  =====  ===========================
+port    direction  layer  edge   position (um)
+======  =========  =====  =====  ===========================
+vdd     power      met2   west   y 1.0 to 4.0
+vss     ground     met2   west   y 5.0 to 8.0
+vin     input      met4   south  x 270.95 to 271.45
+vout    output     met4   south  x 826.81 to 827.31
+vref    input      met4   south  x 830.81 to 831.31
+ibias   input      met2   west   y 9.0 to 9.6
+clk_fs  input      met3   north  x 426.41 to 426.81
+======  =========  =====  =====  ===========================
+
+The prescaler's macro drives clk_fs, the one digital input, at the north
+edge. ``make layout`` writes the abstract ``build/layout/belowband_core.lef``
+with Magic's ``lef write -hide`` (pins on their own metal, the rest as
+obstructions), and ``cells/belowband_core.v`` is the Verilog view that a
+top level instantiates: a blackbox with the same ports, directions and
+power pins, which ``tests/test_core_views.py`` compiles in Icarus and
+checks against the LEF's pin list.
+
+Clock generator
+---------------
+
+The clock generator is one row of nfets on a vss rail and one row of pfets
+under a vdd rail, with a channel of met2 tracks between them. Each column is
+an inverter, a NAND input or the always-on pass gate of an output pair, its
+gates joined across the channel on met1 and its drains brought to the
+tracks on met3. One phase is drawn as the cell ``clockgen_phase``, from the
+feedback inverter and NAND at its inner end through the nonoverlap delay,
+the early output pair, the lead delay and the late output pair. The top
+cell places it twice around the input buffer, phase 1 mirrored to the west
+and phase 2 to the east, so p1 and p2 and their early copies see the same
+wiring and the same delay loads. The delay lines' MIM capacitors (7 and
+5 um squares) sit below the nfet row. Each late pair crosses to the other
+phase's NAND on four long tracks, ordered p1, p1b, p2b, p2 between two vss
+tracks, so every line has the same neighbours. The eight outputs leave on
+met3 at the south edge in true and complement pairs, clk_fs on met3 at the
+north edge, and vdd and vss on met2 at the west edge. The cell is
+143.6 x 28.6 um. ``tests/test_clockgen_layout.py`` checks its ports and
+that each phase-1 line and its phase-2 twin carry the same extracted
+capacitance within 1 %.
+
+Bias cell
 ---------
+
+The bias diode (four 10/4 fingers of nfet_01v8_lvt) sits under its
+15.7 um decoupling capacitor, with its drains and gates on ibias and its
+sources and tap ring on vss.
+
+Section floorplan
+-----------------
 
 The array sits in the middle. Its top plates (the virtual grounds vga and
 vgb, and the switched top-plate nodes ta and tb) leave on the west side and
@@ -156,7 +233,8 @@ netlist by at most 30 uV.
 Most of the extracted wiring capacitance lies across the capacitors
 themselves. Magic's sky130A style counts met4 over met3 where the capm plate
 lies between them as wiring beside the MIM device, about 84 aF/um², which is
-a double count, not a parasitic. It adds 4.3 to 4.5 % to every capacitor.
+a double count, not a parasitic. Against the MIM's 2 fF/um² it adds about
+4.2 % to every capacitor.
 Both extractions keep it, because the style has no switch for it. The term
 grows with plate area, so every capacitor grows by the same share and the
 ratios that set the response do not move. The absolute capacitance, and
@@ -176,53 +254,25 @@ raised its Q by 1.07 %.
 Sign-off figures
 ----------------
 
-In the CI run of commit 6d31490 (``.ci/run`` on a clean clone, started at
-17:41 UTC on 2026-12-24), each section's configuration
-(``signoff/section1.toml``, ``signoff/biquad_lowq.toml``,
-``signoff/biquad_highq.toml``) passed DRC in the kit's KLayout deck and
-Magic's full rules, LVS of the project's merged extraction and of signoff's
-own, and its project rows at all three corners, and ended SIGNOFF PASS. The
-planted layout fault of the high-Q biquad
-(``tests/faults/layout_unmirrored_gates.patch``) was caught by LVS.
+Every drawn block has a configuration of kind analog of its own:
+``signoff/section1.toml``, ``signoff/biquad_lowq.toml``,
+``signoff/biquad_highq.toml``, ``signoff/clockgen.toml`` and
+``signoff/belowband_core.toml``. Each passes DRC in the kit's KLayout deck
+and Magic's full rules, LVS of the project's merged extraction and of
+signoff's own, and its own rows at all three corners. The core's
+configuration also checks its LEF. Their figures are in the generated
+results tables (doc/results.rst), which name the run that made them.
 
-The pole bench (``benches/pole.py --cell NAME``) simulates the extracted
+The pole bench (``benches/pole.py --cell NAME``) simulates an extracted
 section and its schematic side by side at each corner, with the transistor
-clock generator and bias cell, a 1 kΩ source and 5 pF on vout. Four tones
-straddle the section's pole, vout is sampled at the end of phase 2, and the
-pole frequency and Q of each run are fitted against the designed section.
+clock generator and bias cell, a 1 kΩ source and 5 pF on vout, and compares
+their gain at 1 kHz, their pole frequency and Q and the coupling into
+virtual grounds. The clocks bench runs on the extracted clock generator with
+24 transmission gates and the heaviest extracted line of the core on each
+clock line. The core's own bench (``benches/core_step.sp``) drives the
+extracted core from a 50 kHz clk_fs source with a DC input 0.2 V above vref
+and bounds the settled gain through all three sections (row core_gain).
 
-.. list-table::
-   :header-rows: 1
-
-   * - section
-     - size (um)
-     - area (um²)
-     - gain delta, 1 kHz
-     - pole error
-     - Q error
-     - coupling_ff
-   * - section1
-     - 254.6 x 426.9
-     - 108,704
-     - +0.0019 to +0.0054 dB
-     - 0.005 to 0.034 %
-     -
-     - 0.22 fF (tb, bad)
-   * - biquad_lowq
-     - 286.2 x 426.9
-     - 122,194
-     - -0.0006 to +0.0014 dB
-     - 0.002 to 0.018 %
-     - 0.03 to 0.12 %
-     - 0.32 fF (ta, vout)
-   * - biquad_highq
-     - 250.6 x 468.0
-     - 117,272
-     - +0.0004 to +0.0022 dB
-     - 0.002 to 0.028 %
-     - 0.014 to 0.32 %
-     - 0.67 fF (ta, w)
-
-The ranges run over the three corners. The extraction models no gradient and
-no mismatch, so the pole bench covers the wiring only. Matching of the
-capacitor ratios is covered by the centroid check of ``make layout``.
+The extraction models no gradient and no mismatch, so these benches cover
+the wiring only. Matching of the capacitor ratios is covered by the
+centroid check of ``make layout``.

@@ -93,6 +93,38 @@ def psrr(wave, args):
     return figures
 
 
+def folded_frequency(ripple, fs):
+    """Where a supply tone lands in the sampled output: its distance from the nearest multiple of fs."""
+    return abs(ripple - fs * round(ripple / fs))
+
+
+def folded(wave, args):
+    """Supply ripple against the held output at the frequency it folds to, with no signal tone.
+
+    The waveform file holds vdd, vout and any inner nodes after them; each node's figures are
+    named after its column label."""
+    landing = [folded_frequency(ripple, args.fs) for ripple in args.ripple]
+    if len(set(landing)) != len(landing) or not all(0 < f < args.fs / 2 for f in landing):
+        raise measure.MeasureError(f"ripple {args.ripple} folds to {landing}: not distinct, or at 0 or fs/2")
+
+    def take(start, stop):
+        supply = measure.fit(*wave.vector(1), args.ripple, start, stop, wave.path)
+        figures = {}
+        for index, node in enumerate(args.node, 2):
+            output = measure.fit(*wave.vector(index), landing, start, stop, wave.path)
+            for ripple, frequency in zip(args.ripple, landing):
+                if not supply.amplitude(ripple) >= measure.TONE_FLOOR:
+                    raise measure.MeasureError(f"no supply ripple at {ripple:g} Hz", wave.path)
+                figures[f"{node}_rejection_{ripple:g}_db"] = 20 * math.log10(
+                    supply.amplitude(ripple) / output.amplitude(frequency))
+        return figures
+
+    figures = take(args.start, args.stop)
+    earlier = take(2 * args.start - args.stop, args.start)
+    figures["rejection_drift_db"] = max(abs(figures[name] - earlier[name]) for name in figures)
+    return figures
+
+
 RECOVERY_WINDOW = 1e-3
 RECOVERY_STEP = 50e-6
 RECOVERY_GAIN_DB = 0.01
@@ -215,6 +247,14 @@ def main(argv=None):
     psrr_parser.add_argument("--start", type=float, required=True)
     psrr_parser.add_argument("--stop", type=float, required=True)
 
+    folded_parser = commands.add_parser("folded", help="supply ripple against the output where it folds to")
+    folded_parser.add_argument("--fs", type=float, required=True)
+    folded_parser.add_argument("--ripple", type=float, action="append", required=True)
+    folded_parser.add_argument("--node", action="append", required=True,
+                               help="name of each output column after vdd, in order")
+    folded_parser.add_argument("--start", type=float, required=True)
+    folded_parser.add_argument("--stop", type=float, required=True)
+
     recovery_parser = commands.add_parser("recovery", help="time from an event until the output is settled")
     recovery_parser.add_argument("--tone", type=float, default=1000.0)
     recovery_parser.add_argument("--event", type=float, required=True)
@@ -236,7 +276,7 @@ def main(argv=None):
         else:
             wave = measure.read_waveform(path)
             figures = {"alias": alias, "sweep": sweep, "swing": swing, "psrr": psrr,
-                       "recovery": recovery}[args.command](wave, args)
+                       "folded": folded, "recovery": recovery}[args.command](wave, args)
     except measure.MeasureError as error:
         print(f"tones: {error}", file=sys.stderr)
         return 1

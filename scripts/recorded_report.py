@@ -25,6 +25,8 @@ STEPS = {
     "sweep": (("typical",), [*[f"sweep_{run}" for run in make_decks.SWEEP], "sweep_model"]),
     "timing": (CORNERS, ["timing_b"]),
     "supply": (CORNERS, ["psrr_a", "psrr_b"]),
+    "folded": (CORNERS, [f"supply_{run}" for run in make_decks.SUPPLY_RUNS]),
+    "clock_range": (CORNERS, list(make_decks.clock_runs())),
     "recovery": (CORNERS, ["overrange"]),
     "events": (CORNERS, ["reset", "range_change"]),
 }
@@ -33,7 +35,7 @@ EVENTS = {"overrange": "input back from twice full scale", "reset": "rst_n relea
 CONVERGENCE = {"tone_1k": ("gain_db", "thd_db"), "tone_10k": ("atten_db", "ref_gain_db"),
                "tone_b_5k": ("atten_db", "ref_gain_db")}
 WHOLE_CIRCUIT = ("tone", "full", "alias", "sweep_a", "sweep_b", "timing", "psrr", "reset", "range",
-                 "overrange")
+                 "overrange", "supply_", "clock_")
 
 
 class ReportError(Exception):
@@ -142,6 +144,10 @@ def report(steps, rows=()):
         out += timing_lines(steps)
     if "supply" in steps:
         out += supply_lines(steps)
+    if "folded" in steps:
+        out += folded_lines(steps)
+    if "clock_range" in steps:
+        out += clock_range_lines(steps)
     out += recovery_lines(steps)
     return "\n".join(out)
 
@@ -192,6 +198,26 @@ def supply_lines(steps):
             raise ReportError(f"{bench}: no PSRR figure")
         for name in names:
             out.append(f"   {bench} {name}: {by_corner(steps, 'supply', bench, name, '{:.1f} dB')}")
+    return out
+
+
+def folded_lines(steps):
+    out = ["== supply rejection, ripple against the held output where it lands (input at vref)"]
+    for bench in steps["folded"]["runs"]:
+        names = [name for name in figures(steps, "folded", bench) if re.fullmatch(r"\w+_rejection_\d+_db", name)]
+        if not names:
+            raise ReportError(f"{bench}: no rejection figure")
+        for name in names:
+            out.append(f"   {bench} {name}: {by_corner(steps, 'folded', bench, name, '{:.1f} dB')}")
+    return out
+
+
+def clock_range_lines(steps):
+    out = ["== master clock range"]
+    for bench in steps["clock_range"]["runs"]:
+        names = ("gain_db", "thd_db", "settle_us") if bench.endswith("_tone") else ("atten_db", "ref_gain_db")
+        for name in names:
+            out.append(f"   {bench} {name}: {by_corner(steps, 'clock_range', bench, name, '{:.3f}')}")
     return out
 
 

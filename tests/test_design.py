@@ -163,3 +163,45 @@ def test_command_exits_nonzero_on_garbled_spec(tmp_path):
     assert done.returncode != 0
     assert "not valid TOML" in done.stderr
     assert not (tmp_path / "c.spice").exists()
+
+
+# Loop bench against the model
+
+def loop_parameters():
+    """OTA and phase -> Cf, Cin in pF, as benches/loop.sp sets them."""
+    table = {}
+    for line in (ROOT / "benches" / "loop.sp").read_text().splitlines():
+        if line.startswith(".param cf_"):
+            values = dict(item.split("=") for item in line.split()[1:])
+            name = next(key for key in values if key.startswith("cf_"))[3:]
+            table[name] = (float(values[f"cf_{name}"]), float(values[f"cin_{name}"]))
+    return table
+
+
+def test_loop_bench_is_current():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import make_loop
+
+    assert (ROOT / "benches" / "loop.sp").read_text() == make_loop.netlist()
+
+
+def test_loop_feedback_factors_match_the_model(spec, result):
+    from belowband import model
+
+    circuit = model.circuit_from_network(result.built, design.unit_farads(spec))
+    reference = model.Model(circuit, model.ideal_blocks(spec), 50e3)
+    table = loop_parameters()
+    assert len(table) == 12
+    for name, (cf, cin) in table.items():
+        ota, phase = name.split("_p")
+        expected, _ = reference.feedback_factor(ota, int(phase))
+        assert cf / (cf + cin) == pytest.approx(expected, rel=0.01), name
+
+
+def test_self_fed_damping_counts_as_feedback(spec, result):
+    loads = design.loads(result.built, spec)
+    damping = next(cap for cap in result.built.caps if cap.ota == "s1a" and cap.name == "cd")
+    feedback = result.built.feedback("s1a")
+    unit = design.unit_farads(spec) * 1e12
+    cf, cin, _ = loads[("s1a", result.built.ota("s1a").phase)]
+    assert cf == pytest.approx((feedback.value + damping.value) * unit)

@@ -26,7 +26,7 @@ def tree(tmp_path_factory):
 
 def make_layout(folder):
     environment = dict(os.environ, LAYOUT_OUT=str(folder / "build" / "layout"))
-    return subprocess.run(["make", "-o", "cells/capacitors.spice", f"PYTHON={sys.executable}", "layout"],
+    return subprocess.run(["make", "-o", "cells/capacitors.spice", f"PYTHON={sys.executable}", "sections"],
                           cwd=folder, env=environment,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
 

@@ -389,6 +389,22 @@ def test_dead_output_is_not_a_figure(tmp_path):
         measure(path, 1e3, 0, 2e-3, ["gain_db"], tone_column=1, out_column=2)
 
 
+def test_output_column_as_tone_column_is_refused(tmp_path):
+    time = np.linspace(0, 2e-3, 2001)
+    path = write_wrdata(tmp_path / "one.txt", time, tone(1.0, 1e3)(time), np.zeros_like(time))
+
+    with pytest.raises(MeasureError, match="both 1"):
+        measure(path, 1e3, 0, 2e-3, ["gain_db"], tone_column=1, out_column=1)
+
+
+def test_reference_at_the_test_frequency_is_refused(tmp_path):
+    time = np.linspace(0, 2e-3, 2001)
+    path = write_wrdata(tmp_path / "one.txt", time, tone(1.0, 1e3)(time), tone(0.01, 1e3)(time))
+
+    with pytest.raises(MeasureError, match="equals the test frequency"):
+        measure(path, 1e3, 0, 2e-3, ["atten_db", "ref_gain_db"], tone_column=1, out_column=2, ref=1e3)
+
+
 # Drift between two consecutive windows
 
 

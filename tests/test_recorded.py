@@ -397,3 +397,38 @@ def test_report_refuses_a_missing_corner_or_a_clock_fault(tmp_path):
 def test_report_command_refuses_an_unknown_step(tmp_path):
     assert recorded_report.main([str(tmp_path), "--steps", "timing,nothing"]) == 1
     assert recorded_report.main([str(tmp_path), "--steps", "timing", "--csv", str(tmp_path / "x.csv")]) == 1
+
+
+def folded_file(path, first, second, stop=5e-3):
+    """10 mV of supply ripple at 4 kHz and 49 kHz; the output holds first at 4 kHz and second at 1 kHz."""
+    time = np.arange(0, stop + 1e-9, 0.25e-6)
+    angle = 2 * np.pi * time
+    supply = 1.8 + 0.01 * np.sin(angle * 4000) + 0.01 * np.sin(angle * 49000 + 0.3)
+    output = 0.9 + first * np.sin(angle * 4000 - 1.0) + second * np.sin(angle * 1000 + 0.7)
+    inner = 0.9 + 2 * second * np.sin(angle * 1000) + first * np.sin(angle * 4000)
+    np.savetxt(path, np.column_stack([time, supply, time, output, time, inner]))
+    return path
+
+
+@pytest.mark.parametrize("first, second", [(1e-4, 3e-3), (3e-3, 1e-4)])
+def test_folded_ripple_in_both_orders(tmp_path, capsys, first, second):
+    path = folded_file(tmp_path / "folded.txt", first, second)
+
+    assert tones.main(["--file", str(path), "folded", "--fs", "50000", "--ripple", "4000", "--ripple", "49000",
+                       "--node", "vout", "--node", "n1", "--start", "3e-3", "--stop", "5e-3"]) == 0
+
+    figures = printed(capsys)
+    assert figures["vout_rejection_4000_db"] == pytest.approx(20 * math.log10(0.01 / first), abs=0.01)
+    assert figures["vout_rejection_49000_db"] == pytest.approx(20 * math.log10(0.01 / second), abs=0.01)
+    assert figures["n1_rejection_49000_db"] == pytest.approx(20 * math.log10(0.005 / second), abs=0.01)
+    assert abs(figures["rejection_drift_db"]) < 1e-3
+
+
+def test_folded_refuses_colliding_ripple_and_a_missing_column(tmp_path):
+    path = folded_file(tmp_path / "folded.txt", 1e-4, 1e-4)
+    assert tones.folded_frequency(49000, 50000) == 1000
+    assert tones.folded_frequency(97000, 50000) == 3000
+    assert tones.main(["--file", str(path), "folded", "--fs", "50000", "--ripple", "1000", "--ripple", "49000",
+                       "--node", "vout", "--start", "3e-3", "--stop", "5e-3"]) == 1
+    assert tones.main(["--file", str(path), "folded", "--fs", "50000", "--ripple", "4000", "--node", "vout",
+                       "--node", "n1", "--node", "n2", "--start", "3e-3", "--stop", "5e-3"]) == 1

@@ -16,6 +16,16 @@ TOLERANCE = 0.01
 # that start this long after a change may run at either rate.
 SETTLE = 60e-6
 
+# first period after the release
+# The datasheet lets the first period start within four master clocks of the
+# release (the logic takes three rising clk edges, a fourth when rst_n rises
+# within 3 ns of an edge). The bridge adds its clk to clk_fs delay, 1.3 ns
+# nominal and 2.7 ns in the routed netlist at ss_n40C_1v60, so we allow 5 ns.
+MASTER_PERIOD = 10e-6
+START_CLOCKS = 4
+BRIDGE_DELAY = 5e-9
+LATEST_START = START_CLOCKS * MASTER_PERIOD + BRIDGE_DELAY
+
 # vectors written by the benches, in this order
 VECTORS = ("clk_fs", "rst_n", "range", "vdd")
 
@@ -86,7 +96,8 @@ def crossings(time, value, threshold):
 
 
 def count_faults(time, levels):
-    """Irregular clk_fs half periods after the reset release, runs of them counted once."""
+    """A late first clk_fs period and irregular half periods after the reset
+    release, runs of them counted once."""
     threshold = levels["vdd"] / 2
     if levels["vdd"].max() < VDD_FLOOR:
         raise ClockError(f"the supply never reaches {VDD_FLOOR} V")
@@ -117,8 +128,17 @@ def count_faults(time, levels):
     if edges.size == 0:
         return 1, [f"clk_fs never toggles after the release at {release:.9g} s"]
 
+    # open phase from the release to the first rising edge
+    # With no rising edge at all, the open last half period below is the fault.
+    faults, notes = 0, []
+    first = edges[rising][0] if rising.any() else release
+    if first - release > LATEST_START:
+        faults += 1
+        notes.append(f"first clk_fs period starts {(first - release) * 1e6:.4g} us after the release "
+                     f"at {release:.9g} s, latest {LATEST_START * 1e6:.4g} us")
+
     # half periods, the last one open at the end of the run
-    faults, notes, in_fault, period_nominal = 0, [], False, None
+    in_fault, period_nominal = False, None
     starts = np.append(edges, time[-1])
     for k, start in enumerate(edges):
         length = starts[k + 1] - start
@@ -141,6 +161,8 @@ def _parser():
         prog="python3 -m belowband.clocks",
         description="Count the clk_fs half periods after the reset release that miss "
                     "the range's nominal by more than 1 %, a run of them as one fault, "
+                    "and a first period that starts more than four master clocks after "
+                    "the release, "
                     "and print 'clock_faults = N'. The file holds the vectors "
                     + ", ".join(VECTORS) + " written by wrdata, in that order. A relative "
                     "--file is looked up in $SIGNOFF_DIR when that is set.")

@@ -34,12 +34,16 @@ MAX_SLACK_NS = 1e6
 SLACK_AGREEMENT_NS = 0.0015
 
 # sections of the timing report written by flow/time_corner.tcl, in order
-SECTIONS = ("paths max", "paths min", "limits", "check_setup", "parasitics", "unconnected outputs", "end")
+SECTIONS = ("paths max", "paths min", "limits", "limits checked", "clk to clk_fs", "check_setup", "parasitics",
+            "unconnected outputs", "end")
 SLACK = re.compile(r"\s*(-?\d+\.\d+)\s+slack \((?:MET|VIOLATED)\)")
 LIMITS = {"max slew": "slew_violations", "max capacitance": "capacitance_violations",
           "max fanout": "fanout_violations"}
 LIMIT_HEADER = re.compile(r"Pin\s+Limit\s+(Slew|Cap|Fanout)\s+Slack")
 VIOLATOR = re.compile(r"\S+\s+.*\(VIOLATED\)")
+CHECKED = re.compile(r"\S+\s+.*\((MET|VIOLATED)\)")
+ARRIVAL = re.compile(r"\s*(-?\d+\.\d+)\s+data arrival time")
+CLK_FS_EDGE = re.compile(r"\s*(?:-?\d+\.\d+\s+){2}([v^]) clk_fs \(out\)")
 DRIVERS = re.compile(r"Found (\d+) (unannotated|partially unannotated) drivers?\.")
 ANTENNA = re.compile(r"\[INFO ANT-000([12])\] Found (\d+) (net|pin) violations\.")
 
@@ -90,7 +94,7 @@ def worst_slack(lines, label):
     return min(slacks)
 
 
-def count_limits(lines, label):
+def count_limits(lines, label, row=VIOLATOR):
     counts = dict.fromkeys(LIMITS.values(), 0)
     current = None
     for line in lines:
@@ -99,11 +103,46 @@ def count_limits(lines, label):
             current = LIMITS[stripped]
         elif not stripped or re.fullmatch(r"-+", stripped) or LIMIT_HEADER.fullmatch(stripped):
             continue
-        elif current and VIOLATOR.fullmatch(stripped):
+        elif current and row.fullmatch(stripped):
             counts[current] += 1
         else:
             raise BenchError(f"{label}: unparsed line in the limits: {line!r}")
     return counts
+
+
+def count_checked(lines, violators, label):
+    """Pins checked against each limit. A kind that checked no pin has no
+    limit set, and its violation count would read 0 whatever the netlist."""
+    checked = count_limits(lines, f"{label} limits checked", CHECKED)
+    failed = count_limits([line for line in lines if "(MET)" not in line], f"{label} limits checked")
+    if failed != violators:
+        raise BenchError(f"{label}: the violators {violators} disagree with the full listing {failed}")
+    figures = {}
+    for kind, name in LIMITS.items():
+        pins = checked[name]
+        if pins == 0:
+            raise BenchError(f"{label}: no pin was checked for {kind}")
+        figures[name.replace("_violations", "_checked_pins")] = pins
+    return figures
+
+
+def clk_fs_delays(lines, label):
+    """Latest clk to clk_fs arrival of each clk_fs edge, from a rising clk at 0."""
+    delays = {}
+    edge = None
+    for line in lines:
+        if match := CLK_FS_EDGE.fullmatch(line):
+            edge = "rise" if match[1] == "^" else "fall"
+        elif (match := ARRIVAL.fullmatch(line)) and edge:
+            if f"clk_fs_{edge}_ns" in delays:
+                raise BenchError(f"{label}: two clk_fs {edge} paths")
+            delays[f"clk_fs_{edge}_ns"] = float(match[1])
+            edge = None
+    if set(delays) != {"clk_fs_rise_ns", "clk_fs_fall_ns"}:
+        raise BenchError(f"{label}: no clk to clk_fs path for each edge")
+    if not lines or "clock clk (rise edge)" not in "\n".join(lines):
+        raise BenchError(f"{label}: the clk_fs paths do not start at a rising clk")
+    return delays
 
 
 def count_setup_warnings(lines, label):
@@ -157,7 +196,10 @@ def parse_timing(report, log, label):
         if abs(worst - slack) > SLACK_AGREEMENT_NS:
             raise BenchError(f"{label}: {name} is {slack} ns, the report's worst path {worst} ns")
         figures[name] = slack
-    figures.update(count_limits(sections["limits"], label))
+    violators = count_limits(sections["limits"], label)
+    figures.update(violators)
+    figures.update(count_checked(sections["limits checked"], violators, label))
+    figures.update(clk_fs_delays(sections["clk to clk_fs"], label))
     figures["setup_warnings"] = count_setup_warnings(sections["check_setup"], label)
     figures["unannotated_nets"] = count_unannotated(sections["parasitics"], sections["unconnected outputs"], label)
     if any(line.strip() for line in sections["end"]):
@@ -269,6 +311,8 @@ def main():
     for corner, figures in corners.items():
         print(f"{corner} ({CORNERS[corner].stem}, 5 % derate):")
         for name, value in figures.items():
+            if name.startswith("clk_fs_"):
+                name = f"{name}_{CORNERS[corner].stem.removeprefix('sky130_fd_sc_hd__')}"
             print(f"{name} = {value}")
     print(f"violations = {violations}")
     print(f"antenna_violations = {antennas}")
@@ -276,6 +320,7 @@ def main():
         print(f"routed testbench at {corner}: {result['failures']} failed checks "
               f"({result['near_failures']} of them with inputs near clock edges), {result['unknowns']} unknown cycles, "
               f"{result['compared']} clocks compared, clk to clk_fs {result['delay_ps']} ps at least")
+        print(logic.describe_powerup(f"routed testbench at {corner}", result["powerup"]))
     print(f"routed_failures = {stale + sum(result['failures'] for result in routed.values())}")
     print(f"routed_unknowns = {sum(result['unknowns'] for result in routed.values())}")
 

@@ -30,6 +30,10 @@ FIELDS = ("failures", "unknowns", "compared", "periods_a", "periods_b", "resets"
 SUMMARY = re.compile("SUMMARY " + " ".join(rf"{field}=(-?\d+)" for field in FIELDS))
 FAIL = re.compile(r"FAIL \d+ \S.*")
 UNKNOWN = re.compile(r"UNKNOWN \d+ clk_fs (= [xz]|unknown between samples)")
+POWERUP = re.compile(r"POWERUP held=(\d+) unknown=(\d+) rises=(\d+) irregular=(\d+) first_rise=(\d+)")
+POWERUP_FIELDS = ("unknown", "rises", "irregular", "first_rise")
+# shortest power-up hold of rst_n, in rising clk edges, as in rtl/prescaler_tb.sv
+MIN_HOLD = 2
 FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\d+[munpf]?s\)")
 
 
@@ -74,8 +78,14 @@ def parse(text, label):
     """
     summary = None
     fails = unknown_lines = 0
+    powerup = {}
     for line in text.splitlines():
-        if match := SUMMARY.fullmatch(line):
+        if match := POWERUP.fullmatch(line):
+            held = int(match[1])
+            if held in powerup:
+                raise BenchError(f"{label}: two power-up lines for a hold of {held}")
+            powerup[held] = dict(zip(POWERUP_FIELDS, map(int, match.groups()[1:])))
+        elif match := SUMMARY.fullmatch(line):
             if summary is not None:
                 raise BenchError(f"{label}: two summary lines")
             summary = [int(value) for value in match.groups()]
@@ -87,7 +97,10 @@ def parse(text, label):
             raise BenchError(f"{label}: unparsed line: {line!r}")
     if summary is None:
         raise BenchError(f"{label}: no summary line")
+    if set(powerup) != {MIN_HOLD - 1, MIN_HOLD}:
+        raise BenchError(f"{label}: power-up holds {sorted(powerup)}, expected {MIN_HOLD - 1} and {MIN_HOLD}")
     result = dict(zip(FIELDS, summary))
+    result["powerup"] = powerup
     near, failures = result["near_failures"], result["failures"]
     if near > failures or fails != min(failures - near, REPORTED) + min(near, REPORTED) \
             or unknown_lines != min(result["unknowns"], REPORTED):
@@ -134,13 +147,21 @@ def write_sdf(folder, label, netlist, lib):
 
 
 def annotation(folder, label, sdf):
-    """A second top module that annotates the testbench's DUT with the SDF."""
+    """A second top module that annotates the testbench's prescalers with the SDF."""
     path = folder / f"{label}_annotate.v"
     path.write_text("`timescale 1ns / 1ps\n"
                     "module sdf_annotation;\n"
-                    f"  initial $sdf_annotate(\"{sdf}\", prescaler_tb.dut);\n"
-                    "endmodule\n")
+                    + "".join(f"  initial $sdf_annotate(\"{sdf}\", prescaler_tb.{instance});\n"
+                              for instance in ("dut", "hold_short", "hold_min"))
+                    + "endmodule\n")
     return path
+
+
+def describe_powerup(label, powerup):
+    return f"{label}: " + ", ".join(
+        f"power-up hold of {held} clk edges: clk_fs unknown on {figures['unknown']} clocks, "
+        f"{figures['rises']} rises from clock {figures['first_rise']}, {figures['irregular']} missed toggles"
+        for held, figures in sorted(powerup.items()))
 
 
 def check_delays(result, label):
@@ -210,6 +231,7 @@ def main():
               f"{result['periods_a']} range A and {result['periods_b']} range B periods, {result['resets']} resets, "
               f"{result['range_changes']} range changes, {result['near_trials']} trials near clock edges, "
               f"clk to clk_fs {result['delay_ps']} ps at least")
+        print(describe_powerup(label, result["powerup"]))
     print(f"failures = {extra_failures + sum(result['failures'] for result in results.values())}")
     print(f"unknowns = {sum(result['unknowns'] for result in results.values())}")
 

@@ -29,9 +29,18 @@ OUTPUT_PEAK = 0.3
 # vout are read this long before that edge, clear of the switching step.
 SAMPLE_LEAD = 20e-9
 
-# A fit whose residual (rms of log gain and phase in radians over the tones)
-# exceeds this does not describe the section as a moved pole.
+# A fit whose residual (rms of the relative error over the tones, real and
+# imaginary parts) exceeds this does not describe the section.
 FIT_RESIDUAL = 0.02
+
+# The section takes its source at the end of phase 1 and of phase 2, half a
+# period apart, so its numerator is a polynomial in z^-1/2. Degree 4 holds
+# every designed section exactly, and the fit takes its coefficients from the
+# runs rather than from the design.
+NUMERATOR_DEGREE = 4
+
+# clocks, supply and bias as aggressors on the quiet nets
+CLOCK_AGGRESSORS = ("p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb", "vdd", "vbn")
 
 GROUNDS = {"0", "gnd", "vss"}
 
@@ -48,19 +57,21 @@ class Section:
 
 
 # The 1 kHz tone gives the gain rows and the others straddle the pole. Every
-# tone is a multiple of 500 Hz, so the 2 ms window holds whole periods of each.
+# tone is a multiple of 500 Hz, so the 2 ms window holds whole periods of each,
+# and none is the second or third harmonic of another. Six tones give twelve
+# equations for the seven unknowns of the fit.
 # The start-up transient must decay into the run's numerical floor (about
 # 50 uV) before the window starts, which takes nine time constants of the
 # slowest pole (2.75 ms in the high-Q section). The quiet nets are the virtual
 # grounds and top plates, which the coupling figure sets against the swinging ones.
 SECTIONS = {
-    "section1": Section(("s1a", "s1b"), "s1a", "vin", (1e3, 2e3, 3.5e3, 5e3), 1.0e-3,
+    "section1": Section(("s1a", "s1b"), "s1a", "vin", (1e3, 2.5e3, 3.5e3, 5.5e3, 8.5e3, 12.5e3), 1.0e-3,
                         ("vga", "vgb", "ta", "tb"),
                         ("vin", "vout", "mem", "bain", "bam", "bad", "bbin", "bbu", "bbud", "bbd")),
-    "biquad_lowq": Section(("b1a", "b1b"), "b1b", "s1a", (1e3, 3e3, 4.5e3, 6.5e3), 1.0e-3,
+    "biquad_lowq": Section(("b1a", "b1b"), "b1b", "s1a", (1e3, 2.5e3, 3.5e3, 4.5e3, 6.5e3, 8.5e3), 1.0e-3,
                            ("vga", "vgb", "ta", "tb"),
                            ("vin", "vout", "w", "bain", "bafb", "bbw", "bbd")),
-    "biquad_highq": Section(("b2a", "b2b"), "b2b", "b1b", (1e3, 5e3, 5.5e3, 6e3), 3.0e-3,
+    "biquad_highq": Section(("b2a", "b2b"), "b2b", "b1b", (1e3, 4.5e3, 5e3, 5.5e3, 6.5e3, 9.5e3), 3.0e-3,
                             ("vga", "vgb", "ta", "tb"),
                             ("vin", "vout", "w", "bain", "bafb", "bbw")),
 }
@@ -239,30 +250,46 @@ def model_response(model, frequency, pole_scale=1.0, q_scale=1.0, gain=1.0):
     return gain * model.response[frequency] * old / new
 
 
+def fitted_denominator(model, parameters, z):
+    """Denominator of the fit at z: the dominant poles moved by the parameters.
+
+    A pair takes log scales of its pole frequency and Q. A real pole takes a log scale and a
+    second real pole, free, because the first-order section's z^-2 term cancels only while its
+    two delayed couplings multiply to one.
+    """
+    if model.q is not None:
+        poles = moved_poles(model, math.exp(parameters[0]), math.exp(parameters[1]))
+    else:
+        poles = np.append(moved_poles(model, math.exp(parameters[0])), parameters[1])
+    return np.prod([1 - pole / z for pole in poles], axis=0)
+
+
 def fit_pole(model, gains):
     """Pole frequency (Hz), Q (None for a real pole) and rms residual that best explain the gains.
 
-    The fit moves the designed dominant poles and takes a real gain factor, and matches log gain
-    and phase at every tone.
+    The denominator is fitted with a numerator of NUMERATOR_DEGREE in z^-1/2 whose coefficients
+    are solved at every step by linear least squares, so the designed numerator is never assumed.
+    The residual is the relative error at every tone.
     """
-    tones = model.section.tones
+    tones = np.array(model.section.tones)
+    measured = np.array([gains[tone] for tone in model.section.tones])
+    half = np.exp(-1j * np.pi * tones / FS)
+    z = half ** -2
+    powers = np.column_stack([half ** k for k in range(NUMERATOR_DEGREE + 1)])
+    target = np.concatenate([np.ones(tones.size), np.zeros(tones.size)])
+    if 2 * tones.size < NUMERATOR_DEGREE + 3:
+        raise measure.MeasureError(f"{tones.size} tones are too few for the fit")
 
     def residual(parameters):
-        pole_scale, q_scale = math.exp(parameters[0]), 1.0
-        if model.q is not None:
-            q_scale = math.exp(parameters[1])
-        gain = math.exp(parameters[-1])
-        out = []
-        for tone in tones:
-            ratio = cmath.log(gains[tone] / model_response(model, tone, pole_scale, q_scale, gain))
-            out += [ratio.real, (ratio.imag + math.pi) % (2 * math.pi) - math.pi]
-        return np.array(out)
+        columns = powers / (fitted_denominator(model, parameters, z) * measured)[:, None]
+        columns = np.vstack([columns.real, columns.imag])
+        numerator, *_ = np.linalg.lstsq(columns, target, rcond=None)
+        return columns @ numerator - target
 
-    count = 3 if model.q is not None else 2
-    result = optimize.least_squares(residual, np.zeros(count), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    result = optimize.least_squares(residual, np.zeros(2), xtol=1e-14, ftol=1e-14, gtol=1e-14)
     spread = math.sqrt(np.mean(result.fun ** 2))
     if not result.success or not np.all(np.isfinite(result.x)) or spread > FIT_RESIDUAL:
-        raise measure.MeasureError(f"the gains do not fit a moved pole (rms residual {spread:.3g})")
+        raise measure.MeasureError(f"the gains do not fit the section's order (rms residual {spread:.3g})")
     pole_hz = model.pole_hz * math.exp(result.x[0])
     q = model.q * math.exp(result.x[1]) if model.q is not None else None
     return pole_hz, q, spread
@@ -408,9 +435,17 @@ def subcircuit_lines(text, cell):
     raise NetlistError(f"no complete .subckt {cell}")
 
 
+def subcircuit_ports(text, cell):
+    """Port names of .subckt CELL, continuation lines joined."""
+    header = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s((?:.*\n\s*\+)*.*)$", text, re.I | re.M)
+    if not header:
+        raise NetlistError(f"no .subckt {cell}")
+    return [word for word in header[1].replace("+", " ").split() if "=" not in word]
+
+
 def read_coupling(text, cell):
     """Nets, net-to-net capacitance by pair, and the pairs that a designed capacitor joins."""
-    nets, coupling, designed = set(), {}, set()
+    nets, coupling, designed = set(subcircuit_ports(text, cell)), {}, set()
     for number, line in subcircuit_lines(text, cell):
         words = line.split()
         kind = words[0][0].lower()
@@ -458,6 +493,26 @@ def worst_coupling(text, cell):
     return worst
 
 
+def worst_clock_coupling(text, cell):
+    """Largest capacitance between a quiet net and a clock, vdd or the bias line vbn.
+
+    The swinging class above holds only signal nets, so these aggressors get their own figure and
+    their own bound. Pairs that a designed capacitor joins are left out as there.
+    """
+    section = SECTIONS[cell]
+    nets, coupling, designed = read_coupling(text, cell)
+    missing = [net for net in section.quiet + CLOCK_AGGRESSORS if net not in nets]
+    if missing:
+        raise NetlistError(f"nets {', '.join(missing)} are not in the netlist of {cell}")
+    worst = (0.0, section.quiet[0], CLOCK_AGGRESSORS[0])
+    for quiet in section.quiet:
+        for aggressor in CLOCK_AGGRESSORS:
+            pair = frozenset((quiet, aggressor))
+            if pair not in designed and coupling.get(pair, 0.0) > worst[0]:
+                worst = (coupling[pair], quiet, aggressor)
+    return worst
+
+
 # Bench
 
 def main(argv=None):
@@ -468,7 +523,9 @@ def main(argv=None):
     work = Path(os.environ.get("SIGNOFF_DIR", "."))
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
-    farads, quiet, swinging = worst_coupling(netlist.read_text(), cell)
+    text = netlist.read_text()
+    farads, quiet, swinging = worst_coupling(text, cell)
+    clock_farads, clock_quiet, aggressor = worst_clock_coupling(text, cell)
 
     model = section_model(cell)
     amplitudes = tone_amplitudes(model)
@@ -486,6 +543,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"coupling_ff = {farads * 1e15:.6g}")
     print(f"# coupling_ff is between {quiet} and {swinging}")
+    print(f"clock_coupling_ff = {clock_farads * 1e15:.6g}")
+    print(f"# clock_coupling_ff is between {clock_quiet} and {aggressor}")
 
 
 if __name__ == "__main__":

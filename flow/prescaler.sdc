@@ -9,6 +9,12 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_input_transition 1.0 [all_inputs]
 set_load 0.029 [get_ports clk_fs]
 
+# fanout
+# The kit's Liberty sets no max_fanout, so without a limit here the fanout
+# check has no pin to look at. Ten is a common bound for sky130_fd_sc_hd. The
+# routed netlist's largest fanout is 5, at the clock tree's leaf buffers.
+set_max_fanout 10 [current_design]
+
 # asynchronous inputs
 # range and rst_n change at any time. range reaches only its two-flop
 # synchroniser, and rst_n only the clear of the reset synchroniser's first

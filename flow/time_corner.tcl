@@ -26,6 +26,16 @@ section "paths min"
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout} -digits 3 >> $env(REPORT)
 section "limits"
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $env(REPORT)
+
+# Every pin checked against each limit, so that a kind with no limit set
+# shows up as an empty list rather than as no violators.
+section "limits checked"
+report_check_types -max_slew -max_capacitance -max_fanout -max_count 100000 >> $env(REPORT)
+
+# clk to clk_fs, the delay that the cosim bridge stands in for
+section "clk to clk_fs"
+report_checks -path_delay max -rise_to [get_ports clk_fs] -format full_clock_expanded -digits 3 >> $env(REPORT)
+report_checks -path_delay max -fall_to [get_ports clk_fs] -format full_clock_expanded -digits 3 >> $env(REPORT)
 section "check_setup"
 check_setup -verbose >> $env(REPORT)
 section "parasitics"

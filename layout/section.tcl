@@ -429,12 +429,19 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
         if {[lsearch $::section_ports $net] < 0} { name_net $net m4 [spine_x $net $side] $high }
     }
 
-    # guard rings round the gate columns, tied to vss
+    # guard rings round the gate columns, tied to vss at both ends and in
+    # the gap between each row's gate pair and the next
     foreach side {west east} {
         set xs [list $x_line($side,vdd) [expr {$x_tg($side) + ($side eq "west" ? $tx2 : -$tx2)}]]
         set ring_x1 [expr {[tcl::mathfunc::min {*}$xs] - 1.5}]
         set ring_x2 [expr {[tcl::mathfunc::max {*}$xs] + 1.5}]
-        guard_ring $ring_x1 [expr {$low_tg($side) + $ty1 - 1.5}] $ring_x2 [expr {$high_tg($side) + $ty2 + 1.5}] $x_line($side,vss)
+        set ties {}
+        for {set r 1} {$r < $rows - 1} {incr r} {
+            set y [expr {([row_y $r] + 11.5 + $ty2 + [row_y [expr {$r + 1}]] + 4.0 + $ty1) / 2.0}]
+            if {$y > $low_tg($side) && $y < $high_tg($side)} { lappend ties $y }
+        }
+        guard_ring $ring_x1 [expr {$low_tg($side) + $ty1 - 1.5}] $ring_x2 [expr {$high_tg($side) + $ty2 + 1.5}] \
+            $x_line($side,vss) $ties
     }
 
     # clock lines north to the boundary, ports on the boundary
@@ -460,17 +467,46 @@ proc draw_section {name map legend_table otas west_switches east_switches} {
     write_cell $name
 }
 
-# p-tap ring 1 um wide, li over its contacts, m1 down to the vss line
-proc guard_ring {x1 y1 x2 y2 x_vss} {
+# p-tap ring 1 um wide under li and m1 straps
+# Through li alone the far side of a ring is about 1 kOhm from a single tie
+# (an estimate), so m1 runs over the whole ring with an mcon every 2 um. The
+# m3 vss line runs through the ring and takes a via stack where it crosses
+# the bottom and top, and an m1 stub from the nearer side at each tie height.
+set ring_mcon_pitch 2.0
+
+proc guard_ring {x1 y1 x2 y2 x_vss ties} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1.0}] $x1 [expr {$y2 - 1.0}] $x2 $y2 \
                           $x1 $y1 [expr {$x1 + 1.0}] $y2 [expr {$x2 - 1.0}] $y1 $x2 $y2] {
         rect psd $a $b $c $d
         rect psc [expr {$a + 0.3}] [expr {$b + 0.3}] [expr {$c - 0.3}] [expr {$d - 0.3}]
+        rect li [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+        rect m1 [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
     }
-    set ym [expr {$y1 + 0.5}]
-    square mcon $x_vss $ym 0.085
-    square li $x_vss $ym 0.3
-    square m1 $x_vss $ym 0.2
-    via1 $x_vss $ym
-    via2 $x_vss $ym
+
+    # mcon along the centre line of each side
+    set xa [expr {$x1 + 0.5}]
+    set xb [expr {$x2 - 0.5}]
+    set ya [expr {$y1 + 0.5}]
+    set yb [expr {$y2 - 0.5}]
+    foreach {xs ys xe ye} [list $xa $ya $xb $ya $xa $yb $xb $yb $xa $ya $xa $yb $xb $ya $xb $yb] {
+        set length [expr {hypot($xe - $xs, $ye - $ys)}]
+        set count [expr {int(ceil($length / $::ring_mcon_pitch))}]
+        for {set i 0} {$i <= $count} {incr i} {
+            set f [expr {double($i) / $count}]
+            square mcon [expr {$xs + $f * ($xe - $xs)}] [expr {$ys + $f * ($ye - $ys)}] 0.085
+        }
+    }
+
+    # ties to the m3 vss line
+    vwire m3 $x_vss [expr {$y2 - 1.0}] [expr {$y2 - 0.25}] 0.5
+    foreach y [list $ya $yb] {
+        via1 $x_vss $y
+        via2 $x_vss $y
+    }
+    set x_side [expr {abs($x_vss - $xa) < abs($x_vss - $xb) ? $xa : $xb}]
+    foreach y $ties {
+        hwire m1 $x_side $x_vss $y 0.4
+        via1 $x_vss $y
+        via2 $x_vss $y
+    }
 }

@@ -18,6 +18,21 @@ module prescaler_tb;
   prescaler dut (.clk(clk), .rst_n(rst_n), .range(range), .clk_fs(clk_fs));
   prescaler_ref model (.clk(clk), .rst_n(rst_n), .range(range), .clk_fs(model_fs), .known(model_known));
 
+  // power-up holds
+  // Two more instances come out of power-up with rst_n held low for
+  // MIN_HOLD rising clk edges and for one edge less. run_request is cleared
+  // as soon as rst_n is low, then run and the two stop flops need one edge
+  // each with run low, so the divider is loaded on the second edge after a
+  // release that follows the second edge.
+  localparam int MIN_HOLD = 2;
+  localparam int POWERUP_CLOCKS = 44;
+
+  logic [1:0] powerup_rst_n;
+  logic [1:0] powerup_fs;
+
+  prescaler hold_short (.clk(clk), .rst_n(powerup_rst_n[0]), .range(range), .clk_fs(powerup_fs[0]));
+  prescaler hold_min (.clk(clk), .rst_n(powerup_rst_n[1]), .range(range), .clk_fs(powerup_fs[1]));
+
   always #(PERIOD / 2) clk = !clk;
 
   // results
@@ -124,6 +139,54 @@ module prescaler_tb;
       last_edge = $realtime;
       event_tracking = model_known;
     end
+  end
+
+  // power-up holds, sampled SETTLE after every rising clock edge
+  // Range is 0 throughout, so once running clk_fs toggles on every edge. The
+  // shorter hold is printed and not judged. The waits are counted from time
+  // 0 rather than taken on clk: one more process waiting on clk edges
+  // reordered the main stimulus in the runs with SDF and cut 112 clocks from
+  // it.
+  initial begin : powerup_holds
+    int  held;
+    int  unknown_samples[2] = '{0, 0};
+    int  rises[2] = '{0, 0};
+    int  irregular[2] = '{0, 0};
+    int  first_rise[2] = '{0, 0};
+    logic previous[2] = '{1'bx, 1'bx};
+
+    // rst_n low from power-up: the change from x is the edge that clears run_request
+    powerup_rst_n = 2'bxx;
+    #1 powerup_rst_n = 2'b00;
+
+    for (int edges = 1; edges <= POWERUP_CLOCKS; edges++) begin
+      #((edges - 0.5) * PERIOD + SETTLE - $realtime);
+      for (int index = 0; index < 2; index++) begin
+        held = MIN_HOLD - 1 + index;
+        if (edges >= held + 2 && unknown(powerup_fs[index])) unknown_samples[index]++;
+        if (powerup_fs[index] === 1'b1 && previous[index] === 1'b0) begin
+          rises[index]++;
+          if (first_rise[index] == 0) first_rise[index] = edges;
+        end else if (first_rise[index] != 0 && edges > first_rise[index] && powerup_fs[index] === previous[index]) begin
+          irregular[index]++;
+        end
+        previous[index] = powerup_fs[index];
+      end
+      #(0.3 * PERIOD - SETTLE);
+      if (edges == MIN_HOLD - 1) powerup_rst_n[0] = 1'b1;
+      if (edges == MIN_HOLD) powerup_rst_n[1] = 1'b1;
+    end
+
+    for (int index = 0; index < 2; index++)
+      $display("POWERUP held=%0d unknown=%0d rises=%0d irregular=%0d first_rise=%0d",
+               MIN_HOLD - 1 + index, unknown_samples[index], rises[index], irregular[index], first_rise[index]);
+    if (unknown_samples[1] != 0)
+      fail($sformatf("clk_fs unknown on %0d clocks after a power-up hold of %0d", unknown_samples[1], MIN_HOLD));
+    if (first_rise[1] == 0 || first_rise[1] > MIN_HOLD + 4)
+      fail($sformatf("clk_fs did not start within four clocks of a power-up hold of %0d", MIN_HOLD));
+    if (irregular[1] != 0 || rises[1] < (POWERUP_CLOCKS - MIN_HOLD - 4) / 2)
+      fail($sformatf("clk_fs irregular after a power-up hold of %0d: %0d rises, %0d missed toggles",
+                     MIN_HOLD, rises[1], irregular[1]));
   end
 
   // clocked checks, SETTLE after every rising clock edge

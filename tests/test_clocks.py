@@ -61,7 +61,7 @@ def test_regular_clock_range_a():
 
 
 def test_regular_clock_range_b():
-    assert count_faults(*levels(regular(105e-6, 20e-6, 1e-3), 1e-3, range_b=True))[0] == 0
+    assert count_faults(*levels(regular(95e-6, 20e-6, 1e-3), 1e-3, range_b=True))[0] == 0
 
 
 def test_range_a_rate_in_range_b():
@@ -104,8 +104,8 @@ def test_range_change_at_period_end():
     # range A up to the period that starts at 295 us, range B from 315 us
     edges = regular(95e-6, 10e-6, 315e-6) + regular(315e-6, 20e-6, 1e-3)
     assert count_faults(*levels(edges, 1e-3, range_changes=[262e-6]))[0] == 0
-    edges = regular(105e-6, 20e-6, 345e-6) + regular(345e-6, 10e-6, 1e-3)
-    assert count_faults(*levels(edges, 1e-3, range_changes=[302e-6], range_b=True))[0] == 0
+    edges = regular(95e-6, 20e-6, 335e-6) + regular(335e-6, 10e-6, 1e-3)
+    assert count_faults(*levels(edges, 1e-3, range_changes=[292e-6], range_b=True))[0] == 0
 
 
 def test_range_change_mid_period():
@@ -124,8 +124,33 @@ def test_stalled_clock_at_end():
     assert count_faults(*levels(edges, 1e-3))[0] == 1
 
 
-def test_stopped_before_release_is_not_judged():
-    assert count_faults(*levels(regular(135e-6, 10e-6, 1e-3), 1e-3))[0] == 0
+def test_late_start_counts():
+    # 72.5 us from the release to the first edge, once held as a pass
+    assert count_faults(*levels(regular(135e-6, 10e-6, 1e-3), 1e-3))[0] == 1
+
+
+def test_start_one_clock_late_counts():
+    first = RELEASE + 5 * 10e-6
+    assert count_faults(*levels(regular(first, 10e-6, 1e-3), 1e-3))[0] == 1
+
+
+def test_latest_start_passes():
+    # four master clocks and the bridge's nominal 1.3 ns after the release
+    first = RELEASE + 4 * 10e-6 + 1.3e-9
+    assert count_faults(*levels(regular(first, 10e-6, 1e-3), 1e-3))[0] == 0
+    first = RELEASE + 4 * 20e-6 / 2 + 1.3e-9
+    assert count_faults(*levels(regular(first, 20e-6, 1e-3), 1e-3, range_b=True))[0] == 0
+
+
+def test_start_just_past_latest_counts():
+    first = RELEASE + 4 * 10e-6 + 10e-9
+    assert count_faults(*levels(regular(first, 10e-6, 1e-3), 1e-3))[0] == 1
+
+
+def test_no_rising_edge_after_release_counts():
+    # high at the release, falls once and stays low
+    time, values = levels([50e-6, 70e-6], 1e-3)
+    assert count_faults(time, values)[0] == 1
 
 
 def test_dead_clock():

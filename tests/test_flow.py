@@ -22,7 +22,8 @@ flow = load("flow")
 REPORT = (CASES / "flow_timing_slow_cold.rpt").read_text()
 LOG = "[INFO ORD-0030] Using 1 thread(s).\nFLOW setup_slack_ns 3.2744\nFLOW hold_slack_ns 0.6032\n"
 CLEAN = {"setup_slack_ns": 3.2744, "hold_slack_ns": 0.6032, "slew_violations": 0, "capacitance_violations": 0,
-         "fanout_violations": 0, "setup_warnings": 0, "unannotated_nets": 0}
+         "fanout_violations": 0, "slew_checked_pins": 73, "capacitance_checked_pins": 25, "fanout_checked_pins": 28,
+         "clk_fs_rise_ns": 2.704, "clk_fs_fall_ns": 2.249, "setup_warnings": 0, "unannotated_nets": 0}
 
 
 def insert(report, section, lines):
@@ -89,6 +90,41 @@ def test_unannotated_list_must_match_its_count():
         flow.parse_timing(report, LOG, "slow_cold")
 
 
+def test_no_fanout_limit_fails():
+    # the same routed prescaler timed without set_max_fanout: no pin checked for fanout
+    report = (CASES / "flow_timing_no_fanout_limit.rpt").read_text()
+    with pytest.raises(flow.BenchError, match="no pin was checked for max fanout"):
+        flow.parse_timing(report, LOG, "slow_cold")
+
+
+@pytest.mark.parametrize("kind", ["max slew", "max capacitance", "max fanout"])
+def test_empty_limit_listing_fails(kind):
+    sections = flow.split_sections(REPORT, "slow_cold")
+    listing = sections["limits checked"]
+    start = listing.index(kind)
+    end = next((index for index in range(start + 1, len(listing)) if listing[index] in flow.LIMITS), len(listing))
+    kept = listing[:start + 1] + [line for line in listing[start + 1:end] if "(MET)" not in line] + listing[end:]
+    report = REPORT.replace("\n".join(listing), "\n".join(kept))
+    with pytest.raises(flow.BenchError, match=f"no pin was checked for {kind}"):
+        flow.parse_timing(report, LOG, "slow_cold")
+
+
+def test_violators_must_agree_with_the_listing():
+    line = "_12_/Y                                    2      3        (VIOLATED)\n"
+    with pytest.raises(flow.BenchError, match="disagree"):
+        flow.parse_timing(insert(REPORT, "limits", "max fanout\n" + line), LOG, "slow_cold")
+
+
+def test_clk_fs_path_must_be_there():
+    start = REPORT.index("== clk to clk_fs\n")
+    end = REPORT.index("== check_setup\n")
+    for edge in ("^", "v"):
+        path = REPORT[start:end]
+        report = REPORT[:start] + path.replace(f"{edge} clk_fs (out)", f"{edge} clk_fs_other (out)") + REPORT[end:]
+        with pytest.raises(flow.BenchError, match="clk_fs path"):
+            flow.parse_timing(report, LOG, "slow_cold")
+
+
 def test_limit_violators_count():
     # as printed by report_check_types -violators on a routed prescaler
     lines = """\
@@ -111,8 +147,10 @@ Pin                                    Limit     Cap   Slack
 ------------------------------------------------------------
 output4/X                               0.00    0.04   -0.03 (VIOLATED)
 """
-    figures = flow.parse_timing(insert(REPORT, "limits", lines), LOG, "slow_cold")
+    report = insert(insert(REPORT, "limits", lines), "limits checked", lines)
+    figures = flow.parse_timing(report, LOG, "slow_cold")
     assert (figures["slew_violations"], figures["fanout_violations"], figures["capacitance_violations"]) == (2, 1, 1)
+    assert figures["fanout_checked_pins"] == CLEAN["fanout_checked_pins"] + 1
 
 
 def test_unparsed_limit_line_fails():

@@ -1,10 +1,13 @@
 import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
+FAULTS = Path(__file__).resolve().parent / "faults"
 
 
 def load(name):
@@ -19,10 +22,12 @@ logic = load("logic")
 SUMMARY = ("SUMMARY failures={} unknowns={} compared=9997 periods_a=1792 periods_b=980 resets=7878 "
            "range_changes=12248 near_trials=9600 near_failures={} delay_ps=725")
 FINISH = "/work/main/rtl/prescaler_tb.sv:468: $finish called at 1716705200000 (1ps)"
+POWERUP = ("POWERUP held=1 unknown=42 rises=0 irregular=0 first_rise=0\n"
+           "POWERUP held=2 unknown=0 rises=20 irregular=0 first_rise=5")
 
 
 def summary(failures, unknowns, near=0):
-    return SUMMARY.format(failures, unknowns, near)
+    return POWERUP + "\n" + SUMMARY.format(failures, unknowns, near)
 
 
 def test_clean_log():
@@ -97,6 +102,50 @@ def test_sdf_for_icarus():
 def test_bad_sdf_fails(change):
     with pytest.raises(logic.BenchError):
         logic.sdf_for_icarus(change((CASES / "logic_opensta.sdf").read_text()))
+
+
+def test_powerup_holds_are_read():
+    result = logic.parse("\n".join([summary(0, 0), FINISH]), "gate")
+    assert result["powerup"][1] == {"unknown": 42, "rises": 0, "irregular": 0, "first_rise": 0}
+    assert result["powerup"][2]["first_rise"] == 5
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("POWERUP held=1 unknown=42 rises=0 irregular=0 first_rise=0\n", ""),
+    lambda text: text.replace("held=1", "held=2"),
+    lambda text: text.replace("held=1", "held=3"),
+    lambda text: text.replace("first_rise=5", "first_rise=x"),
+])
+def test_bad_powerup_lines_fail(change):
+    with pytest.raises(logic.BenchError):
+        logic.parse(change("\n".join([summary(0, 0), FINISH])), "gate")
+
+
+def gate_run(folder, patch=None):
+    """The functional gate-level testbench run on a synthesis of rtl/prescaler.sv, patched or not."""
+    netlist = logic.synthesise(folder)
+    if patch:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder / "synth", check=True)
+        subprocess.run(["yosys", "-q", "-s", str(ROOT / "scripts/synth_prescaler.ys")], cwd=folder / "synth",
+                       check=True)
+    gate = folder / "prescaler_gate.v"
+    gate.write_text("`timescale 1ns / 1ps\n" + netlist.read_text())
+    kit = [logic.KIT_VERILOG / "primitives.v", logic.KIT_VERILOG / "sky130_fd_sc_hd.v"]
+    return logic.simulate(folder, "gate", [*kit, gate, *logic.TESTBENCH], ["-DFUNCTIONAL", "-DUNIT_DELAY=#0.001"])
+
+
+def test_powerup_hold_known_answer(tmp_path):
+    # Two edges load the divider and one leaves clk_fs unknown at gate level.
+    result = gate_run(tmp_path)
+    assert result["failures"] == 0
+    assert result["powerup"][logic.MIN_HOLD]["unknown"] == 0
+    assert result["powerup"][logic.MIN_HOLD - 1]["unknown"] > 0
+
+
+def test_planted_long_stop_fails(tmp_path):
+    result = gate_run(tmp_path, FAULTS / "logic_long_stop.patch")
+    assert result["powerup"][logic.MIN_HOLD]["unknown"] > 0
+    assert result["failures"] > 0
 
 
 def test_delays_must_act():

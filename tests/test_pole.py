@@ -4,12 +4,14 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import pole  # noqa: E402
@@ -102,6 +104,89 @@ def test_fit_recovers_a_known_pole_and_q(models, cell):
         assert q == pytest.approx(0.975 * model.q, rel=1e-7)
 
 
+def analog_pole(z):
+    """Pole frequency and Q (None for a real pole) of the analog pole that maps onto z."""
+    analog = pole.to_analog(z)
+    if abs(complex(z).imag) < 1e-12:
+        return -analog.real / (2 * math.pi), None
+    return abs(analog) / (2 * math.pi), abs(analog) / (-2 * analog.real)
+
+
+def redesigned(cell, pole_scale, q_scale):
+    """The section as design.py synthesises it for a moved pole, and that pole's frequency and Q.
+
+    The capacitors come from design.first_order, biquad_lowq or biquad_highq for the moved
+    z-plane pole, with the target numerator kept, so every capacitor ratio changes, and the
+    poles are those that the design tool was asked for.
+    """
+    spec = design.read_spec(ROOT / "spec/filter.toml")
+    targets = design.target_sections(spec)
+    section = pole.SECTIONS[cell]
+    if cell == "section1":
+        pole_hz, q = analog_pole(targets.pole)
+        omega = 2 * math.pi * pole_hz * pole_scale
+        moved = pole.to_sampled(-omega).real
+        caps = design.first_order(moved)
+        return design.Network([design.Ota("s1a", 2), design.Ota("s1b", 2)], caps), analog_pole(moved)
+    b0, b1, b2, d1, d2 = targets.lowq if cell == "biquad_lowq" else targets.highq
+    pole_hz, q = analog_pole(np.roots([1.0, d1, d2])[0])
+    omega, q = 2 * math.pi * pole_hz * pole_scale, q * q_scale
+    moved = max(pole.to_sampled(np.roots([1.0, omega / q, omega * omega]).astype(complex)), key=lambda z: z.imag)
+    coefficients = (b0, b1, b2, -2 * moved.real, abs(moved) ** 2)
+    if cell == "biquad_lowq":
+        otas, caps = [design.Ota("b1a", 1), design.Ota("b1b", 2)], design.biquad_lowq(coefficients, section.source)
+    else:
+        otas, caps = [design.Ota("b2a", 1), design.Ota("b2b", 2)], design.biquad_highq(coefficients, section.source)
+    return design.Network(otas, caps), analog_pole(moved)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_fit_finds_the_poles_of_a_redesigned_section(models, cell):
+    # known answer: the poles that design.py was asked for, numerator and every ratio changed
+    model = models[cell]
+    section = model.section
+    network, (pole_hz, q) = redesigned(cell, 1.02, 0.97)
+    gains = {tone: pole.output_response(network, section, tone) for tone in section.tones}
+    found_hz, found_q, spread = pole.fit_pole(model, gains)
+    assert spread < 1e-9
+    assert found_hz == pytest.approx(pole_hz, rel=1e-6)
+    assert pole_hz == pytest.approx(1.02 * model.pole_hz, rel=2e-3)
+    if q is None:
+        assert found_q is None
+    else:
+        assert found_q == pytest.approx(q, rel=1e-6)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_a_capacitor_change_reads_as_its_own_pole_shift(models, cell):
+    # 1 % on each capacitor in turn: the fit must follow the true poles, and
+    # read no shift where a capacitor only feeds the numerator
+    model = models[cell]
+    section = model.section
+    for cap in model.network.caps:
+        network = model.network.copy()
+        next(c for c in network.caps if (c.ota, c.name) == (cap.ota, cap.name)).value *= 1.01
+        true = pole.section_poles(network, section)
+        pole_hz, q = analog_pole(true[np.argmax(np.abs(true))])
+        gains = {tone: pole.output_response(network, section, tone) for tone in section.tones}
+        found_hz, found_q, _ = pole.fit_pole(model, gains)
+        assert found_hz == pytest.approx(pole_hz, rel=1e-7), f"{cap.ota}.{cap.name}"
+        if q is not None:
+            assert found_q == pytest.approx(q, rel=1e-7), f"{cap.ota}.{cap.name}"
+
+
+def test_numerator_capacitor_moves_no_pole(models):
+    # b2b.cff feeds vin straight to the output integrator: 1 % on it leaves the poles where they are
+    model = models["biquad_highq"]
+    network = model.network.copy()
+    next(c for c in network.caps if (c.ota, c.name) == ("b2b", "cff")).value *= 1.01
+    gains = {tone: pole.output_response(network, model.section, tone) for tone in model.section.tones}
+    out = pole.figures(gains, dict(model.response), model)
+    assert out["error_pct"] < 1e-6
+    assert out["q_error_pct"] < 1e-6
+    assert abs(out["gain_delta_db"]) > 1e-3
+
+
 def test_figures_of_a_q_change_alone(models):
     model = models["biquad_highq"]
     out = pole.figures(moved(model, q_scale=1.01), moved(model), model)
@@ -146,7 +231,7 @@ def test_figures_of_equal_runs(models):
 def test_fit_refuses_a_response_of_another_shape(models):
     model = models["biquad_highq"]
     gains = moved(model)
-    gains[6e3] *= -1
+    gains[6.5e3] *= -1
     with pytest.raises(MeasureError):
         pole.fit_pole(model, gains)
 
@@ -178,7 +263,8 @@ def write_run(path, section, gains, tones=None, clock=True, stop=None, step=0.1e
 
 def test_gains_recover_known_phasors(tmp_path):
     section = pole.SECTIONS["biquad_highq"]
-    known = {1e3: -1.02 + 0.01j, 5e3: 2.3 * np.exp(2.4j), 5.5e3: 2.1 * np.exp(1.6j), 6e3: 1.1 * np.exp(1.2j)}
+    known = {1e3: -1.02 + 0.01j, 4.5e3: 1.9 * np.exp(2.8j), 5e3: 2.3 * np.exp(2.4j), 5.5e3: 2.1 * np.exp(1.6j),
+             6.5e3: 0.6 * np.exp(0.9j), 9.5e3: 0.3 * np.exp(0.2j)}
     found = pole.gains(write_run(tmp_path / "out.txt", section, known), section)
     for tone, gain in known.items():
         assert abs(found[tone] - gain) < 1e-5 * abs(gain)
@@ -186,7 +272,7 @@ def test_gains_recover_known_phasors(tmp_path):
 
 def test_gains_refuse_a_missing_tone(tmp_path):
     section = pole.SECTIONS["biquad_lowq"]
-    path = write_run(tmp_path / "out.txt", section, {1e3: -1.0}, tones=(1e3, 3e3, 4.5e3))
+    path = write_run(tmp_path / "out.txt", section, {1e3: -1.0}, tones=(1e3, 2.5e3, 3.5e3, 4.5e3, 8.5e3))
     with pytest.raises(MeasureError, match="6500 Hz"):
         pole.gains(path, section)
 
@@ -271,6 +357,42 @@ def test_coupling_fails_on_a_bad_value_or_another_cell():
         pole.worst_coupling(NETLIST.replace("4.5f", "4.5x!"), "biquad_highq")
     with pytest.raises(pole.NetlistError, match="subckt"):
         pole.worst_coupling(NETLIST, "biquad_lowq")
+
+
+# Clock coupling
+
+CLOCK_CASE = (CASES / "pole_clock_coupling.spice").read_text()
+
+
+def clock_bound(cell):
+    rows = tomllib.loads((ROOT / "signoff" / f"{cell}.toml").read_text())["spec"]
+    [bound] = [row["max"] for row in rows if row["figure"] == "pole.clock_coupling_ff"]
+    return bound
+
+
+def test_clock_coupling_of_a_known_netlist():
+    # tb to vdd is the largest; vgb to p2e and ta to p1e are smaller, p1 to p1b joins no quiet net
+    farads, quiet, aggressor = pole.worst_clock_coupling(CLOCK_CASE, "biquad_highq")
+    assert farads * 1e15 == pytest.approx(0.938, rel=1e-9)
+    assert (quiet, aggressor) == ("tb", "vdd")
+    assert farads * 1e15 < clock_bound("biquad_highq")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_planted_clock_coupling_fails(cell):
+    # 20 fF from p2e to a virtual ground: the swinging-net figure does not see it
+    planted = CLOCK_CASE.replace(".ends biquad_highq", "C99 p2e vga 20f\n.ends biquad_highq")
+    farads, quiet, aggressor = pole.worst_clock_coupling(planted, "biquad_highq")
+    assert farads * 1e15 == pytest.approx(20.0, rel=1e-9)
+    assert (quiet, aggressor) == ("vga", "p2e")
+    assert farads * 1e15 > clock_bound(cell)
+    assert pole.worst_coupling(planted, "biquad_highq") == pole.worst_coupling(CLOCK_CASE, "biquad_highq")
+
+
+def test_clock_coupling_fails_on_a_missing_clock():
+    text = CLOCK_CASE.replace(" p2e p2eb vbn", " p2eb vbn").replace(" p2e ", " p2x ")
+    with pytest.raises(pole.NetlistError, match="p2e"):
+        pole.worst_clock_coupling(text, "biquad_highq")
 
 
 def test_bench_exits_non_zero_without_coupling(tmp_path):

@@ -95,9 +95,15 @@ def crossings(time, value, threshold):
     return time[index - 1] + fraction * span, above[index]
 
 
-def count_faults(time, levels):
+def count_faults(time, levels, master_period=MASTER_PERIOD):
     """A late first clk_fs period and irregular half periods after the reset
-    release, runs of them counted once."""
+    release, runs of them counted once. Every time scales with the master clock."""
+    if not master_period > 0:
+        raise ClockError(f"master clock period {master_period:g} s is not positive")
+    scale = master_period / MASTER_PERIOD
+    half_period = {level: value * scale for level, value in HALF_PERIOD.items()}
+    settle = SETTLE * scale
+    latest_start = START_CLOCKS * master_period + BRIDGE_DELAY
     threshold = levels["vdd"] / 2
     if levels["vdd"].max() < VDD_FLOOR:
         raise ClockError(f"the supply never reaches {VDD_FLOOR} V")
@@ -117,9 +123,9 @@ def count_faults(time, levels):
         return bool(range_b[max(np.searchsorted(time, moment, side="right") - 1, 0)])
 
     def allowed(moment):
-        nominal = {HALF_PERIOD[range_at(moment)]}
-        for change in changes[(changes < moment) & (changes >= moment - SETTLE)]:
-            nominal.add(HALF_PERIOD[range_at(change - 1e-12)])
+        nominal = {half_period[range_at(moment)]}
+        for change in changes[(changes < moment) & (changes >= moment - settle)]:
+            nominal.add(half_period[range_at(change - 1e-12)])
         return nominal
 
     edges, rising = crossings(time, levels["clk_fs"], threshold)
@@ -132,10 +138,10 @@ def count_faults(time, levels):
     # With no rising edge at all, the open last half period below is the fault.
     faults, notes = 0, []
     first = edges[rising][0] if rising.any() else release
-    if first - release > LATEST_START:
+    if first - release > latest_start:
         faults += 1
         notes.append(f"first clk_fs period starts {(first - release) * 1e6:.4g} us after the release "
-                     f"at {release:.9g} s, latest {LATEST_START * 1e6:.4g} us")
+                     f"at {release:.9g} s, latest {latest_start * 1e6:.4g} us")
 
     # half periods, the last one open at the end of the run
     in_fault, period_nominal = False, None
@@ -167,6 +173,8 @@ def _parser():
                     + ", ".join(VECTORS) + " written by wrdata, in that order. A relative "
                     "--file is looked up in $SIGNOFF_DIR when that is set.")
     parser.add_argument("--file", required=True, help="waveform file from wrdata")
+    parser.add_argument("--master-hz", type=float, default=1 / MASTER_PERIOD,
+                        help="master clock frequency; every nominal time scales with it")
     return parser
 
 
@@ -175,7 +183,7 @@ def main(argv=None):
     path = run_file(args.file)
     try:
         time, levels = read_levels(path)
-        faults, notes = count_faults(time, levels)
+        faults, notes = count_faults(time, levels, 1 / args.master_hz)
     except ClockError as error:
         print(f"belowband.clocks: {error}", file=sys.stderr)
         return 1

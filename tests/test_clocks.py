@@ -211,3 +211,38 @@ def test_time_backwards_fails(tmp_path):
     done = run_module(write_wrdata(tmp_path / "clocks.txt", time, values))
     assert done.returncode != 0
     assert "clock_faults" not in done.stdout
+
+
+# Other master clocks
+
+@pytest.mark.parametrize("master_hz", [40e3, 200e3])
+def test_regular_clock_at_another_master_clock(master_hz):
+    scale = 100e3 / master_hz
+    release = RELEASE * scale
+    time, values = levels(regular(release + 32.5e-6 * scale, 10e-6 * scale, 2e-3 * scale), 2e-3 * scale,
+                          release=release)
+    assert count_faults(time, values, 1 / master_hz)[0] == 0
+    # the same run judged at the default 100 kHz has every half period off
+    assert count_faults(time, values)[0] >= 1
+
+
+def test_late_start_scales_with_the_master_clock():
+    scale = 2.5
+    release = RELEASE * scale
+    late = release + 4 * 10e-6 * scale + 1e-6
+    time, values = levels(regular(late, 10e-6 * scale, 2e-3 * scale), 2e-3 * scale, release=release)
+    assert count_faults(time, values, 40e3 ** -1)[0] == 1
+    time, values = levels(regular(late - 2e-6, 10e-6 * scale, 2e-3 * scale), 2e-3 * scale, release=release)
+    assert count_faults(time, values, 40e3 ** -1)[0] == 0
+
+
+def test_master_clock_option(tmp_path):
+    scale = 0.5
+    time, values = levels(regular(RELEASE * scale + 20e-6, 5e-6, 1e-3), 1e-3, release=RELEASE * scale)
+    path = write_wrdata(tmp_path / "clocks.txt", time, values)
+    result = subprocess.run([sys.executable, "-m", "belowband.clocks", "--file", str(path), "--master-hz", "200e3"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0 and "clock_faults = 0" in result.stdout, result.stderr
+    assert "clock_faults = 0" not in run_module(path).stdout
+    with pytest.raises(ClockError, match="not positive"):
+        count_faults(time, values, 0.0)

@@ -46,7 +46,7 @@ vref    input      mid-rail reference, vdd/2, decoupled with 10 nF
 ibias   input      bias current, 10 uA into the bias diode
 clk     input      100 kHz master clock, rail to rail, edges of 1 ns or less
 range   input      0 selects range A (clk/2), 1 selects range B (clk/4), 1 ns edges
-rst_n   input      active-low reset of the prescaler, 1 ns edges
+rst_n   input      active-low reset, low for 2 rising clk edges or more
 ======  =========  ==========================================================
 
 Operating conditions
@@ -80,172 +80,56 @@ edge. A high phase that has started always runs to its end, and clk_fs then
 stays low while rst_n is low, so it is low from the third rising clk edge
 after rst_n falls. The first period after the release starts within four
 clocks. A change of rst_n or range within 3 ns of a rising clk edge may take
-effect one clock later. rst_n must be held low for at least four rising clk
-edges after power-up, after which clk_fs is known. Every input needs edges of
-1 ns or less, which leaves margin on the kit's 1.5 ns maximum input
+effect one clock later. After power-up rst_n must be held low for at least
+two rising clk edges, after which clk_fs is known. With one edge the
+divider's stop stages are still unknown, and in the gate-level and routed
+netlists clk_fs then stays unknown and never starts. Every input needs edges
+of 1 ns or less, which leaves margin on the kit's 1.5 ns maximum input
 transition.
 
-The prescaler's routed netlist has 3.27 ns of setup slack and 0.14 ns
-of hold slack or more at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a
-5 % derate (CI flow bench, ss_n40C_1v60 and ff_n40C_1v95 the worst). It has no routing, antenna, slew, capacitance or
-fanout violation, and its extraction annotates every net. All three corners
-use the flow's one parasitic extraction at nominal RC, with the derate on
-nets as well as cells. No minimum or maximum RC corner was applied.
+The prescaler's routed netlist is timed at ss_100C_1v60, ss_n40C_1v60 and
+ff_n40C_1v95 with a 5 % derate, and its setup and hold slack, its routing,
+antenna, slew, capacitance and fanout violations and its unannotated nets
+are rows of the sign-off (generated results tables in doc/results.rst). The
+constraints set a maximum fanout of 10, and the flow bench fails when a
+limit kind checks no pin. All three corners use the flow's one parasitic
+extraction at nominal RC, with the derate on nets as well as cells. No
+minimum or maximum RC corner was applied.
+
+In the whole-filter runs the prescaler is a gate-level model whose clk_fs
+edges reach the core through a bridge with nominal delays (1.30 ns rising,
+0.98 ns falling). The routed clk to clk_fs path ends in a clock buffer and is
+slower at the slow corners: the flow bench prints its delay at each timing
+corner (2.70 ns rising at ss_n40C_1v60 in the flow run of the working tree
+after a5946a3). The 1.4 ns difference shifts every clock edge alike and is
+far below the clock generator's nonoverlap.
 
 Electrical characteristics
 --------------------------
 
 Minimum, typical and maximum are the lowest, the typical-corner and the
-highest figure over the three corners. The source column names the run and
-what it simulates. "CI" is ``.ci/run`` on a clean clone of commit 6d31490
-(started at 17:41 UTC on 2026-12-24). In its whole-filter runs the three
-sections are their extracted layouts (capacitance only, parallel fingers
-merged) and the clock generator and the bias cell are schematics. "Model" is
-``belowband/model.py`` fed with block simulations at each corner in the same
-run. "Recorded" is a run of ``make recorded`` (doc/recorded_runs.rst), at the
-typical corner unless stated.
+highest figure over the three corners, each at its corner's supply and
+temperature. The table is written by ``scripts/results_tables.py`` from the
+sign-off outputs of the CI run that its first line names (``.ci/run`` on a
+clean clone). Its whole-filter figures run the extracted analog core
+(capacitance only, parallel fingers merged) with the prescaler as gate-level
+logic, and its model figures take every capacitor from the same extraction.
+The sign-off rows and their limits are in doc/results.rst, from the same
+run.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 22 9 9 9 7 30
+.. include:: characteristics.rst
 
-   * - parameter
-     - conditions
-     - min
-     - typ
-     - max
-     - unit
-     - source
-   * - gain at 1 kHz
-     - range A, 0.8 Vpp
-     - -0.071
-     - -0.069
-     - -0.069
-     - dB
-     - CI tone_1k, transistors, sections extracted
-   * - gain at 1 kHz
-     - range A, with a 10 kHz tone
-     - -0.068
-     - -0.067
-     - -0.067
-     - dB
-     - CI tone_10k, transistors, sections extracted
-   * - gain at 1 kHz
-     - range B, with a 5 kHz tone
-     - -0.127
-     - -0.125
-     - -0.125
-     - dB
-     - CI tone_b_5k, transistors, sections extracted
-   * - passband ripple, 0 to 5 kHz
-     - sampled response, hold droop excluded
-     - 0.106
-     - 0.106
-     - 0.107
-     - dB
-     - CI model bench, model with the extracted capacitors
-   * - attenuation at 10 kHz
-     - range A
-     - 59.89
-     - 59.93
-     - 60.27
-     - dB
-     - CI tone_10k, transistors, sections extracted
-   * - attenuation at 5 kHz
-     - range B
-     - 60.41
-     - 60.41
-     - 60.55
-     - dB
-     - CI tone_b_5k, transistors, sections extracted
-   * - weakest stopband attenuation
-     - range A, from 7.5 kHz
-     -
-     - 43.0
-     -
-     - dB
-     - design (capacitor tool), ideal sampled response; the transistor sweep reads 43.7 dB at 8 kHz
-   * - THD at 1 kHz
-     - 0.8 Vpp, harmonics 2 to 5
-     - -75.8
-     - -75.5
-     - -74.6
-     - dB
-     - CI tone_1k, transistors, sections extracted
-   * - THD at 5 kHz
-     - 0.8 Vpp, slow_cold
-     -
-     - -73.8
-     -
-     - dB
-     - recorded full_5k, transistors, high-Q extracted only (not settled for THD, see below)
-   * - clock component at fs
-     - at vout, range A, 0.8 Vpp at 1 kHz
-     - 0.063
-     - 0.063
-     - 0.148
-     - mV
-     - CI tone_1k, transistors, sections extracted
-   * - output noise, 20 Hz to 5 kHz
-     - range A
-     - 165
-     - 200
-     - 244
-     - uV rms
-     - CI model bench, model, estimate
-   * - dynamic range
-     - 0.8 Vpp against the noise above
-     - 61.3
-     - 63.0
-     - 64.7
-     - dB
-     - CI model bench, model, estimate
-   * - output offset from injected charge
-     - against vref
-     - 0.03
-     - 0.19
-     - 0.26
-     - mV
-     - CI model bench, model, estimate
-   * - alias gain at fs - 1 kHz
-     - 49 kHz in, 1 kHz out, range A
-     -
-     - -0.056
-     -
-     - dB
-     - recorded alias_a, transistors, high-Q extracted only
-   * - alias gain at fs - 1 kHz
-     - 24 kHz in, 1 kHz out, range B
-     -
-     - -0.123
-     -
-     - dB
-     - recorded alias_b, transistors, high-Q extracted only
-   * - supply power
-     - bias current included
-     - 313.1
-     - 350.9
-     - 390.4
-     - uW
-     - CI tone_1k, transistors, sections extracted
-   * - sample rate
-     - range A, range B
-     -
-     - 50, 25
-     -
-     - kHz
-     - CI clocks, schematic
+The design's weakest stopband attenuation is 43.0 dB, from 7.5 kHz in range A
+(the capacitor tool's ideal sampled response).
 
 The output noise and the dynamic range are estimates, because ngspice has no
 periodic noise analysis. The model takes each OTA's noise from a closed-loop
 .noise run with the capacitors of each phase, as the switched capacitors
 hold it, and adds kT/C of every switched capacitor. The OTAs give most of it
-(179 uV of the 200 uV at typical), and the specification's stretch goal of
-66 dB is not met. A larger Miller capacitor was tried and reached 65.2 dB at
-fast_hot at best (doc/design_notes.rst). The THD at 5 kHz comes from a 4 ms run whose THD still
-fell by 4.4 dB from the window before, so it may be limited by what is left
-of the start-up transient. The THD at 1 kHz is known to about a decibel: a
-rerun at ten times tighter tolerances read -74.15 dB against -73.50 dB.
+(the model bench prints ota_noise_uv and ktc_noise_uv apart), and the
+specification's stretch goal of 66 dB is not met. A larger Miller capacitor was tried and reached 65.2 dB at
+fast_hot at best (doc/design_notes.rst). How far the 1 kHz THD is
+converged is in doc/recorded_runs.rst ("Convergence").
 
 Output timing
 -------------
@@ -259,47 +143,34 @@ falling edge) vout steps to its new sample. An ADC should therefore sample
 vout once per period, at least 2 us after either clk_fs edge and before the
 next one.
 
+In range A the settling time, the kick and the THD of one sample a period
+are rows of the characteristics table above (tone_1k at every corner). In
+range B they come from the recorded run timing_b, on the netlist with only
+the high-Q biquad extracted:
+
 .. list-table::
    :header-rows: 1
-   :widths: 28 12 12 12 8 28
+   :widths: 40 12 12 12 8 16
 
-   * - figure, 0.8 Vpp at 1 kHz
+   * - figure, range B, 0.8 Vpp at 1 kHz
      - typical
      - slow_cold
      - fast_hot
      - unit
      - source
-   * - vout within 0.8 mV of its held level, range A
-     - 1.08
-     - 1.15
-     - 1.09
-     - 1.23
-     - CI tone_1k, worst half period of 3 to 4 ms
-   * - vout within 0.8 mV of its held level, range B
+   * - vout within 0.8 mV of its held level
      - 1.05
      - 1.13
      - 1.14
      - us
      - recorded timing_b
-   * - largest kick, range A
-     - 128
-     - 123
-     - 124
-     - 120
-     - CI tone_1k
-   * - largest kick, range B
+   * - largest kick
      - 125
      - 123
      - 122
      - mV
      - recorded timing_b
-   * - THD of one sample a period, from 2 us after the edge, range A
-     - -80.8
-     - -83.2
-     - -82.4
-     - -77.5
-     - CI tone_1k
-   * - THD of one sample a period, from 2 us after the edge, range B
+   * - THD of one sample a period, from 2 us after the edge
      - -85.3
      - -78.6
      - -79.7
@@ -308,8 +179,9 @@ next one.
 
 0.8 mV is 0.1 % of the 0.8 V full scale. The THD of the sampled output is
 the figure an ADC sees. The THD rows of the electrical characteristics fit
-the whole waveform, kicks included, and read 1.7 to 7.8 dB worse. The period below
-is the one with the largest kick in the CI run's tone_1k at typical.
+the whole waveform, kicks included, and read worse. The period below is the
+one with the largest kick in tone_1k at typical, in the CI run of 6d31490
+(sections extracted, clock generator and bias as schematics).
 
 .. image:: output_period.png
 
@@ -318,6 +190,42 @@ waveform.
 
 Supply rejection and recovery
 -----------------------------
+
+Supply ripple near the sampling rate and its multiples is the filter's
+weakest point. Belowband samples in every section, so ripple at n·fs ± f
+reaches the output at f, the frequency it folds to, and in the single-ended
+core it is rejected by only 13 to 18 dB there, against 33 to 44 dB in the
+passband. The curve below is the recorded folded-ripple runs on the
+extracted core at the three corners, with the input at vref and 10 mV of
+ripple at each of four frequencies a run, measured at vout where each one
+lands (doc/recorded_runs.rst, "Supply ripple on the extracted core").
+
+.. image:: supply_rejection.png
+
+The ripple enters through the OTAs. Each OTA's second stage is a PMOS
+common-source stage on vdd, and its Miller capacitor ties its gate to the
+output, so at frequencies where the loop gain has fallen the output follows
+vdd. An OTA in a capacitive loop with a feedback factor of one half passes
+vdd to its output at -32 dB below 10 kHz, -23 dB at 49 kHz and -17 dB at
+100 kHz (schematic, typical). Each section samples its OTAs' outputs at the
+end of a phase, so the ripple they carry at that instant is stored as a
+sample and folds. The inner nodes show where it adds up: ripple at 49 kHz
+reaches section1's output (n1) at 18 to 21 dB of rejection and vout at 16
+to 18 dB over the three corners. Running the clock generator on a clean
+supply changes the folded output by less than 1 % (review case A9), so the
+clock drivers are not the path.
+
+No cheap mend exists in the single-ended core. The path is the OTA's
+compensation: a Miller capacitor taken to a low-impedance node of the first
+stage (cascode compensation) would stop vdd from reaching the output through
+it, but it changes the OTA cell, and with it every section's layout and
+every loop. The fully differential version is the structural fix, because
+there the supply is common mode. Until then the supply of Belowband must
+be clean around fs and its multiples: 20 mV of ripple at 49 kHz puts 2.5 to
+3.3 mV on vout at 1 kHz.
+
+The rest of this section comes from the recorded runs of the earlier
+netlist (high-Q biquad extracted only).
 
 Each figure below comes from ``make recorded`` at the three corners (steps
 supply, events and recovery, doc/recorded_runs.rst), with the full-scale
@@ -434,53 +342,47 @@ attenuated by the filter as at its folded frequency.
 Layout and area
 ---------------
 
-The three sections are drawn and extracted (doc/layout.rst), and every
-whole-filter figure of this datasheet marked "sections extracted" runs their
-extracted netlists. Each section passes DRC (the kit's KLayout deck and
-Magic's full rules) and LVS, and its pole bench compares the extracted block
-with its schematic, in the CI run named above.
+The analog core is one macro, ``belowband_core``: the three sections in a
+row, the clock generator above them and the bias cell at the south-west
+corner (doc/layout.rst). It is 852.82 x 534.54 um, 455,870 um² (0.456 mm²),
+and passes DRC (the kit's KLayout deck and Magic's full rules), LVS and the
+abstract check of its LEF in ``signoff/belowband_core.toml``. Every
+whole-filter figure of this datasheet marked "core extracted" runs its
+extracted netlist, with the clock lines, the bias line and vref as drawn.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 16 12 12 12 12 20
+.. image:: belowband_core_layout.png
 
-   * - section
-     - size (um)
-     - area (um²)
-     - gain delta at 1 kHz (dB)
-     - pole error (%)
-     - Q error (%)
-     - coupling (fF)
-   * - section1
-     - 254.6 x 426.9
-     - 108,704
-     - +0.0019 to +0.0054
-     - 0.005 to 0.034
-     -
-     - 0.22 (tb to bad)
-   * - biquad_lowq
-     - 286.2 x 426.9
-     - 122,194
-     - -0.0006 to +0.0014
-     - 0.002 to 0.018
-     - 0.03 to 0.12
-     - 0.32 (ta to vout)
-   * - biquad_highq
-     - 250.6 x 468.0
-     - 117,272
-     - +0.0004 to +0.0022
-     - 0.002 to 0.028
-     - 0.014 to 0.32
-     - 0.67 (ta to w)
+======  =========  =====  =====  ===========================
+pin     direction  layer  edge   position (um)
+======  =========  =====  =====  ===========================
+vdd     power      met2   west   y 1.0 to 4.0
+vss     ground     met2   west   y 5.0 to 8.0
+vin     input      met4   south  x 270.95 to 271.45
+vout    output     met4   south  x 826.81 to 827.31
+vref    input      met4   south  x 830.81 to 831.31
+ibias   input      met2   west   y 9.0 to 9.6
+clk_fs  input      met3   north  x 426.41 to 426.81
+======  =========  =====  =====  ===========================
 
-The ranges run over the three corners. The coupling is the largest extracted
-capacitance between a swinging net and a virtual-ground or top-plate net,
-the designed capacitors' own plates left out. The three sections come to
-0.348 mm². The clock generator, the bias cell and the prescaler are not
-drawn yet. The pictures show section1, biquad_lowq and biquad_highq.
+The prescaler is synthesised logic, placed and routed by the kit's
+OpenROAD flow as a macro of its own (``make flow``). A sensor chip places
+the two side by side: the prescaler's clk_fs output drives the core's
+clk_fs pin at its north edge, the prescaler's clk, range and rst_n are the
+chip's, and both share vdd and vss. The build writes the core's abstract
+(``build/layout/belowband_core.lef``), and ``cells/belowband_core.v`` is its
+Verilog view, a blackbox with the same pins that the chip's netlist
+instantiates and its digital simulation reads.
 
-.. image:: section1_layout.png
+The blocks' own areas:
 
-.. image:: biquad_lowq_layout.png
+==============  ===============  ==========
+block           size (um)        area (um²)
+==============  ===============  ==========
+section1        254.6 x 426.9    108,704
+biquad_lowq     286.2 x 426.9    122,194
+biquad_highq    250.6 x 468.0    117,272
+clockgen        143.6 x 28.6     4,110
+==============  ===============  ==========
 
-.. image:: biquad_highq_layout.png
+The sections take 76 % of the core. The rest is the channels between them,
+the clock bus and the supply and reference straps.

@@ -564,3 +564,86 @@ against 28 min 55 s for e8f03f9. The whole filter's configuration took
 1262 s and the three sections' 260 to 348 s beside it. The merged
 extraction is what keeps the whole-filter benches at their earlier cost; the
 section configurations and the tests running beside it save the rest.
+
+The loop bench's feedback factor
+--------------------------------
+
+The damping capacitors that an OTA feeds from its own output (s1a.cd,
+s1b.cd, b1b.cd) join that output to the island in the OTA's own phase, so
+there they are feedback. The capacitor tool's ``loads()`` counted them at the
+island and at the output instead, and ``benches/loop.sp`` ran s1a_p2 at a
+feedback factor of 0.333 against the model's 0.667 (s1b_p2 0.148 against
+0.222, b1b_p2 0.377 against 0.629), at half its true crossover. Fix: such a
+capacitor counts as feedback in its own phase and nowhere else. The bench no
+longer puts a 50 fF floor on an empty side either, which read 2.3 % low on
+the three loops without an input capacitor, so an empty side keeps only its
+wire estimate. Every loop's cf/(cf + cin) now equals the model's feedback
+factor (``tests/test_design.py``). The loop bench at three corners on the
+working tree after a5946a3 gave s1a_p2 76.5° at typical (82.7° before), and
+the worst margin of the twelve loops moved by less than 0.1°: 66.9, 68.3
+and 66.3° at typical, slow_cold and fast_hot, b1b_p1 each time.
+
+The model on the core's flat extraction
+---------------------------------------
+
+The core is extracted flat, so its netlist has no section subcircuits for
+the model to read. Two things broke on the first try. Magic names a placed
+section's inner nets after its use (section1_0.vga), and the model looks
+for the schematic's names (xs1.vga). Fix: ``layout/core.tcl`` gives each use
+its schematic instance name, and the model maps a use named after its cell
+to that cell's instance as well. The clock generator's own inverters and
+NAND gates have clock lines on their gates, and the model took every
+transistor with a clock on its gate for a switch. Fix: a switch is a
+low-threshold transistor with a clock on its gate, as every transmission
+gate's are, and the clock generator's standard-threshold devices are not.
+``tests/test_model_core.py`` flattens the three section schematics the way
+an extraction names them, with two clock-generator devices on clock lines,
+and requires the same response as the sections read one by one. On the real
+extraction (working tree after a5946a3 with the core drawn) the model's
+response at 1, 4 and 10 kHz equals the one read from the three section
+extractions to the fourth decimal of a decibel.
+
+Run time on the extracted core
+------------------------------
+
+The flat core adds the clock generator's 76 transistors and the wiring
+between the blocks, but no node that the sections' extractions did not
+have, because the extraction is capacitance only. tone_1k at typical took
+2 min 46 s on the core against 2 min 49 s on the three extracted sections
+with schematic clock generator and bias (``signoff sim``, working tree after
+a5946a3, one run each with other runs beside them). The core's own
+configuration takes about 2.5 minutes and the clock generator's about
+1.5 minutes, beside the whole filter's.
+
+The clock generator's configuration
+-----------------------------------
+
+The clocks bench loads every line with 24 transmission gates. Listing only
+the tgate's schematic in the clock generator's configuration stopped the
+deck on an unknown subcircuit, and a tgate with no layout left the row
+judged "on the schematic". The configuration lists the tgate as a cell with
+its drawn layout, so the load gates are signoff's extraction of
+``build/layout/tgate.gds``, and the tgate gets DRC and LVS there too. On
+the extracted clock generator each delay node carries 8 to 16 fF of wiring
+on top of its MIM capacitor, which makes the nonoverlap and the early lead
+13 to 17 % longer and the shortest phase 4 to 8 ns shorter than on the
+schematic. The line load is now the heaviest line of the core's extraction
+(p1b, 309 fF) instead of the 150 fF estimate.
+
+Supply ripple fit windows
+-------------------------
+
+The first folded-ripple run fitted 3 to 5 ms against 1 to 3 ms and read a
+drift of 10 dB: the earlier window still held the reset release and the
+ripple's ramp. Fix: the runs last 6 ms and fit 4 to 6 ms against 2 to 4 ms,
+where the two windows agreed within 0.04 dB at typical.
+
+The logic testbench's clock race
+--------------------------------
+
+The reset-hold cases add two prescaler instances to the testbench. Sampling
+them on ``@(posedge clk)`` cut 112 clocks from the main stimulus in the
+runs with SDF (9,885 compared instead of 9,997): the main testbench has an
+event-ordering race on clk edges. Fix: the new samples are timed from time
+0, which restores 9,997. The race in the main testbench is still there and
+is listed as open.

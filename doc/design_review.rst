@@ -486,3 +486,126 @@ now drawn the same way.
      - ``tests/test_layout.py`` plants a unit typed as a dummy
        (``tests/faults/layout_map_count.patch``) and the build fails on the
        count.
+
+Cases from the review of the drawn sections
+-------------------------------------------
+
+The drawn sections, the logic and flow, and the model and measurement code
+were read at commit a5946a3, and the filter was run on cases that the
+project had not seen. Each repair below is in the tree, with the test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - A1
+     - medium
+     - The prescaler's constraints set no maximum fanout, so the fanout
+       check had no pin to check and its violation count read 0 on any
+       netlist.
+     - ``flow/prescaler.sdc`` sets a maximum fanout of 10 (the kit's
+       Liberty sets none). The timing report lists every pin checked
+       against each limit, and the flow bench prints the counts and fails
+       when a kind checked none or when the violators disagree with the
+       listing.
+     - ``tests/test_flow.py``: the same routed prescaler timed with the
+       old constraints (``tests/cases/flow_timing_no_fanout_limit.rpt``)
+       fails with "no pin was checked for max fanout", and so does an
+       emptied slew or capacitance listing. The flow bench checked 73, 25
+       and 28 pins for slew, capacitance and fanout at each corner (flow
+       run on the working tree after a5946a3).
+   * - A2
+     - medium
+     - Clock faults were judged only from the first clk_fs edge after the
+       release, so a prescaler that started late read 0 faults (a first
+       edge 135 us into the run passed a test).
+     - ``belowband/clocks.py`` counts a fault when the first rising clk_fs
+       edge comes more than four master clocks plus 5 ns (the bridge)
+       after the release. Every time scales with the master clock.
+     - ``tests/test_clocks.py``: the 135 us start now counts one fault, a
+       start 10 ns past the limit counts, and the datasheet's latest start
+       passes in both ranges and at 40 and 200 kHz master clocks. In
+       tone_1k and tone_b_5k the first period starts 22.5 us after the
+       release.
+   * - A3
+     - low
+     - The bridge claimed the flop's edges (1.30 ns), but the routed clk to
+       clk_fs path ends in a clock buffer.
+     - The bridge's delays are stated as nominal, and the flow bench
+       prints the routed path's delay at each timing corner beside them.
+       The bridge is unchanged: the 1.4 ns difference moves every clock
+       edge alike and is far below the nonoverlap.
+     - The flow bench's clk_fs_rise_ns and clk_fs_fall_ns: 2.70 and
+       2.25 ns at ss_n40C_1v60, 2.36 and 2.21 ns at ss_100C_1v60, 0.78 and
+       0.71 ns at ff_n40C_1v95 (flow run on the working tree after
+       a5946a3). A test fails when either path is missing from the report.
+   * - A4
+     - low
+     - The datasheet asked for four rising clk edges with rst_n low, the
+       logic needs fewer, and no bench held the minimum.
+     - The pin tables give the true minimum, two rising clk edges.
+     - The logic bench holds rst_n low for two edges and for one, at RTL,
+       gate level, gate level with SDF at ss_n40C_1v60 and ff_n40C_1v95,
+       and on the routed netlist at three corners. With two, clk_fs is
+       known on every later clock. With one, it stays unknown at gate
+       level and routed (RTL starts it, optimistically), which the bench
+       prints. ``tests/faults/logic_long_stop.patch`` adds a third stop
+       stage and fails the two-edge case (``tests/test_logic.py``).
+   * - A5
+     - medium
+     - The pole bench kept the designed numerator, so a 1 % change of one
+       capacitor ratio read as a Q shift of up to 0.66 % where the poles
+       do not move.
+     - The denominator is fitted with a free numerator on six tones (one
+       more free real pole in section1, whose z^-2 term cancels only when
+       its capacitors match).
+     - ``tests/test_pole.py``: sections rebuilt by the capacitor tool's
+       synthesis for a moved pole (x1.02, Q x0.97) give back the requested
+       poles to 1e-6, a 1 % change of each capacitor gives the true poles
+       to 1e-7, and a numerator-only change (b2b.cff +1 %) reads no pole
+       or Q error. The old fit read up to 1.56 % of Q on the same data. In
+       a one-off transistor run with b2a.ce one unit cell larger, the
+       predicted +1.100 % pole and -23.56 % Q read as +1.105 % and
+       -23.50 %.
+   * - A6
+     - low
+     - The coupling figure took only swinging signal nets as aggressors,
+       so a planted 20 fF from p2e to a virtual ground passed.
+     - The pole bench prints clock_coupling_ff, with the eight clocks, vdd
+       and vbn as aggressors on the virtual grounds and the switched top
+       plates, bounded at 2 fF by its own rows (clock_coupling_section1,
+       _lowq, _highq): 2 fF swinging 1.8 V puts 3.6 fC on an island each
+       edge, 1.7 mV on s1a.cf.
+     - ``tests/test_pole.py`` reads a planted 20 fF from p2e to vga
+       (``tests/cases/pole_clock_coupling.spice``) as 20 fF, over the
+       bound of each configuration. The rows in every CI run.
+   * - A7
+     - low
+     - Each guard-ring column reached vss through one contact, about 1 kΩ
+       along the ring.
+     - The rings are strapped in li and m1 with an mcon every 2 um and
+       tied to the vss line at both ends and between the gate rows.
+     - ``tests/test_guard_rings.py`` requires an mcon at least every 5 um
+       of ring (1.94 to 2.0 um measured) and fails on the old single tie
+       (``tests/faults/guard_ring_single_tie.patch``). DRC and LVS of the
+       three sections in every CI run.
+   * - A8
+     - low
+     - Documents had drifted from the runs: a stale value in place of a
+       unit in the output-timing table, a garbled W6 row, a wiring share
+       written as 4.3 to 4.5 % against 4.22 to 4.27 % in the logs.
+     - The README's results tables, doc/results.rst and the datasheet's
+       characteristics (doc/characteristics.rst) are written by
+       ``scripts/results_tables.py`` from the sign-off outputs of the run
+       that their first line names. The timing table keeps only the
+       recorded range B rows, W6 is rewritten, and the wiring share is
+       given as the 84 aF/um² against the MIM's 2 fF/um², about 4.2 %.
+     - ``tests/test_results_tables.py``: a small run with known figures, the
+       worst taken toward either bound, and a missing, garbled or
+       incomplete run that fails.

@@ -160,6 +160,8 @@ CHARACTERISTICS = [
      "transistors, core extracted"),
     ("output settling", "to 0.1 % of full scale after a clk_fs edge", "tone_1k", "settle_us", "us",
      "transistors, core extracted"),
+    ("output kick at the rising clk_fs edge", "range A, 0.8 Vpp at 1 kHz", "tone_1k", "kick_mv", "mV",
+     "transistors, core extracted"),
     ("clock component at fs", "at vout, range A, 0.8 Vpp at 1 kHz", "tone_1k", "feedthrough_mv", "mV",
      "transistors, core extracted"),
     ("output noise, 20 Hz to 5 kHz", "range A", "model", "noise_uv", "uV rms", "model, estimate"),

@@ -105,7 +105,7 @@ def test_splice_needs_one_block(tmp_path):
 
 def test_characteristics_from_the_run_logs(tmp_path):
     spec = tmp_path / "spec"
-    figures = {"tone_1k": "gain_db = {g}\nthd_db = -75\nsampled_thd_db = -83\nsettle_us = 1.1\n"
+    figures = {"tone_1k": "gain_db = {g}\nthd_db = -75\nsampled_thd_db = -83\nsettle_us = 1.1\nkick_mv = 124\n"
                           "feedthrough_mv = 0.06\npower_uw = {p}\n",
                "tone_10k": "ref_gain_db = -0.07\natten_db = 60\n", "tone_b_5k": "ref_gain_db = -0.12\natten_db = 60.4\n",
                "model": "ripple_db = 0.1\nnoise_uv = 200\ndr_db = 63\noffset_mv = 0.2\n",

@@ -78,7 +78,7 @@ describes the floorplans, the ports and the extraction.
 | ibias | input | bias current, 10 uA sunk by the bias diode |
 | clk | input | 100 kHz master clock, rail to rail, edges of 1 ns or less |
 | range | input | 0 selects range A (divide by 2), 1 selects range B (divide by 4); edges of 1 ns or less |
-| rst_n | input | active-low reset, held for at least four rising clk edges after power-up; clk_fs finishes a high phase that has started and is low from the third rising clk edge after rst_n falls; edges of 1 ns or less |
+| rst_n | input | active-low reset, held low for at least two rising clk edges after power-up (with one, clk_fs stays unknown in the gate-level and routed netlists); clk_fs finishes a high phase that has started and is low from the third rising clk edge after rst_n falls; edges of 1 ns or less |
 
 ## Layout of the repository
 
@@ -115,9 +115,9 @@ and SciPy (installed into `.venv` below; matplotlib for the datasheet curves).
 
 Set up once and run the whole filter at the typical corner in range A, which
 prints the tone figures. The two whole-filter runs go side by side and print
-nothing until they end. tone_1k alone took 5 min 7 s at typical on the
-extracted sections; the pair was timed at 5 min 28 s before the first two
-sections were drawn and has not been timed again:
+nothing until they end. tone_1k alone took 2 min 46 s at typical on the
+extracted core, with other runs beside it; the pair has not been timed on
+the core:
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make typical

@@ -369,9 +369,12 @@ def gains(path, section):
     moments = sample_times(time, p2e, vdd, start, start + WINDOW, path)
     source = sampled_phasors(moments, np.interp(moments, time, tone), section.tones)
     output = sampled_phasors(moments, np.interp(moments, time, vout), section.tones)
+    # A missing tone still reads the other tones' leakage through the
+    # once-a-period samples, so the floor is relative to the largest tone.
+    floor = max(measure.TONE_FLOOR, 0.01 * max(abs(value) for value in source.values()))
     result = {}
     for frequency in section.tones:
-        if abs(source[frequency]) < measure.TONE_FLOOR:
+        if abs(source[frequency]) < floor:
             raise measure.MeasureError(f"no {frequency:g} Hz tone at the source", path)
         result[frequency] = output[frequency] / source[frequency]
     return result

@@ -277,6 +277,14 @@ def test_gains_refuse_a_missing_tone(tmp_path):
         pole.gains(path, section)
 
 
+def test_gains_refuse_a_missing_tone_beside_few_others(tmp_path):
+    # an absolute floor let this one through on the leakage of the others
+    section = pole.SECTIONS["biquad_lowq"]
+    path = write_run(tmp_path / "out.txt", section, {1e3: -1.0}, tones=(1e3, 3e3, 4.5e3))
+    with pytest.raises(MeasureError, match="no .* Hz tone at the source"):
+        pole.gains(path, section)
+
+
 def test_gains_refuse_a_run_without_clock(tmp_path):
     section = pole.SECTIONS["section1"]
     path = write_run(tmp_path / "out.txt", section, {tone: 0.5 for tone in section.tones}, clock=False)

@@ -432,3 +432,34 @@ def test_folded_refuses_colliding_ripple_and_a_missing_column(tmp_path):
                        "--node", "vout", "--start", "3e-3", "--stop", "5e-3"]) == 1
     assert tones.main(["--file", str(path), "folded", "--fs", "50000", "--ripple", "4000", "--node", "vout",
                        "--node", "n1", "--node", "n2", "--start", "3e-3", "--stop", "5e-3"]) == 1
+
+
+def supply_runs(base, faults="0"):
+    for run, ripple in (("supply_a1", 49000), ("supply_a2", 4000)):
+        for corner in ("typical", "slow_cold", "fast_hot"):
+            folder = base / "spec" / run / corner
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"vout_rejection_{ripple}_db = 16.5\nn1_rejection_{ripple}_db = 19\n"
+                                             f"rejection_drift_db = 0.1\nclock_faults = {faults}\n")
+
+
+def test_supply_curve_reads_every_run(tmp_path):
+    import supply_curve
+
+    supply_runs(tmp_path)
+    found = supply_curve.read_runs(tmp_path)
+    assert found["vout"]["slow_cold"] == [(4000.0, 16.5), (49000.0, 16.5)]
+    assert supply_curve.main([str(tmp_path), str(tmp_path / "curve.png"), "--title", "known"]) == 0
+    assert (tmp_path / "curve.png").stat().st_size > 1000
+
+
+def test_supply_curve_refuses_a_clock_fault_and_a_missing_corner(tmp_path):
+    import supply_curve
+
+    supply_runs(tmp_path / "faulty", faults="1")
+    with pytest.raises(supply_curve.CurveError, match="does not count"):
+        supply_curve.read_runs(tmp_path / "faulty")
+    supply_runs(tmp_path / "short")
+    (tmp_path / "short" / "spec" / "supply_a2" / "fast_hot" / "post.log").unlink()
+    with pytest.raises(supply_curve.CurveError, match="missing"):
+        supply_curve.read_runs(tmp_path / "short")

@@ -143,9 +143,10 @@ def report(steps, rows=()):
     if "timing" in steps:
         out += timing_lines(steps)
     if "supply" in steps:
-        out += supply_lines(steps)
+        out += rejection_lines(steps, "supply", "supply rejection", r"psrr_\d+_db")
     if "folded" in steps:
-        out += folded_lines(steps)
+        out += rejection_lines(steps, "folded", "supply rejection, ripple against the held output where it "
+                               "lands (input at vref)", r"\w+_rejection_\d+_db")
     if "clock_range" in steps:
         out += clock_range_lines(steps)
     out += recovery_lines(steps)
@@ -190,25 +191,14 @@ def timing_lines(steps):
     return out
 
 
-def supply_lines(steps):
-    out = ["== supply rejection"]
-    for bench in steps["supply"]["runs"]:
-        names = [name for name in figures(steps, "supply", bench) if re.fullmatch(r"psrr_\d+_db", name)]
-        if not names:
-            raise ReportError(f"{bench}: no PSRR figure")
-        for name in names:
-            out.append(f"   {bench} {name}: {by_corner(steps, 'supply', bench, name, '{:.1f} dB')}")
-    return out
-
-
-def folded_lines(steps):
-    out = ["== supply rejection, ripple against the held output where it lands (input at vref)"]
-    for bench in steps["folded"]["runs"]:
-        names = [name for name in figures(steps, "folded", bench) if re.fullmatch(r"\w+_rejection_\d+_db", name)]
+def rejection_lines(steps, step, title, pattern):
+    out = [f"== {title}"]
+    for bench in steps[step]["runs"]:
+        names = [name for name in figures(steps, step, bench) if re.fullmatch(pattern, name)]
         if not names:
             raise ReportError(f"{bench}: no rejection figure")
         for name in names:
-            out.append(f"   {bench} {name}: {by_corner(steps, 'folded', bench, name, '{:.1f} dB')}")
+            out.append(f"   {bench} {name}: {by_corner(steps, step, bench, name, '{:.1f} dB')}")
     return out
 
 

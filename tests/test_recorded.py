@@ -463,3 +463,11 @@ def test_supply_curve_refuses_a_clock_fault_and_a_missing_corner(tmp_path):
     (tmp_path / "short" / "spec" / "supply_a2" / "fast_hot" / "post.log").unlink()
     with pytest.raises(supply_curve.CurveError, match="missing"):
         supply_curve.read_runs(tmp_path / "short")
+
+
+def test_committed_clocks_are_current():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import make_clock
+
+    assert (ROOT / "benches" / "master_clock.inc").read_text() == make_clock.netlist()
+    assert (ROOT / "benches" / "core_clock.inc").read_text() == make_clock.netlist(**make_clock.CORE_CLOCK)

@@ -44,7 +44,7 @@ vin     input      signal around vref, 0.8 Vpp full scale, from 1 kΩ or less
 vout    output     filtered signal around vref, held for a whole period
 vref    input      mid-rail reference, vdd/2, decoupled with 10 nF
 ibias   input      bias current, 10 uA into the bias diode
-clk     input      100 kHz master clock, rail to rail, edges of 1 ns or less
+clk     input      master clock, 100 kHz (40 to 200 kHz), rail to rail, 1 ns edges
 range   input      0 selects range A (clk/2), 1 selects range B (clk/4), 1 ns edges
 rst_n   input      active-low reset, low for 2 rising clk edges or more
 ======  =========  ==========================================================
@@ -57,7 +57,7 @@ condition                      value
 =============================  =====================================
 supply                         1.62 to 1.98 V
 temperature                    -20 to 85 °C
-master clock                   100 kHz, 50 % duty, edges 1 ns or less
+master clock                   100 kHz (40 to 200 kHz), 50 % duty, 1 ns edges
 bias current                   10 uA
 source resistance at vin       1 kΩ or less
 load at vout                   5 pF or less
@@ -130,6 +130,59 @@ hold it, and adds kT/C of every switched capacitor. The OTAs give most of it
 specification's stretch goal of 66 dB is not met. A larger Miller capacitor was tried and reached 65.2 dB at
 fast_hot at best (doc/design_notes.rst). How far the 1 kHz THD is
 converged is in doc/recorded_runs.rst ("Convergence").
+
+Master clock range
+------------------
+
+The response is set by capacitor ratios and the sampling clock, so it
+scales with the master clock: the passband edge is clk/20 in range A and
+clk/40 in range B. Belowband supports a master clock from 40 to 200 kHz,
+which puts the range A edge between 2 and 10 kHz and the range B edge
+between 1 and 5 kHz. At both ends, in both ranges and at the three corners,
+the recorded runs on the extracted core (``make recorded_clock_range``, run
+of commit b21e014, doc/recorded_runs.rst) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - figure, worst of three corners
+     - 40 kHz, A
+     - 40 kHz, B
+     - 200 kHz, A
+     - 200 kHz, B
+     - unit
+   * - gain at clk/100, 0.8 Vpp
+     - -0.069
+     - -0.126
+     - -0.074
+     - -0.128
+     - dB
+   * - attenuation one octave above the edge
+     - 60.05
+     - 60.06
+     - 58.90
+     - 59.89
+     - dB
+   * - THD at clk/100, 0.8 Vpp
+     - -74.1
+     - -72.7
+     - -67.0
+     - -72.1
+     - dB
+   * - output settling after a clk_fs edge
+     - 1.25
+     - 1.26
+     - 1.31
+     - 1.27
+     - us
+
+Every run had a regular clk_fs and settled fit windows. The output settles
+in about 1.3 us whatever the clock, because that is the OTAs' own speed, so
+at 200 kHz in range A (a 5 us half period) an ADC should still sample vout
+2 us or more after a clk_fs edge. The THD is worst at 200 kHz in range A
+(-67.0 dB at slow_cold), 7 dB inside the specification's -60 dB. No clock
+outside 40 to 200 kHz was run, so the range is stated no wider.
 
 Output timing
 -------------

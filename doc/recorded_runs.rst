@@ -9,8 +9,9 @@ runs outside CI, defined in ``recorded/recorded.toml``. That file includes
 ``signoff/belowband.toml``, so the cells, the corners, the fixture and the
 three tone benches are the sign-off ones.
 
-The runs below were made before the first-order section and the low-Q
-biquad were drawn, and ``make recorded`` has not been run again since. Every
+The runs below, up to "Runs on the extracted core", were made before the
+first-order section and the low-Q biquad were drawn, and those steps have
+not been run again since. Every
 run below is the whole filter on transistors. The high-Q biquad runs as
 its extracted netlist (capacitance only), and ``signoff sim`` reports the
 clock generator, the bias, the tgate and the OTA core as schematics, so
@@ -356,6 +357,93 @@ Every one of these runs gave clock_faults = 0. In the reset run clk_fs stopped
 12.5 us after rst_n fell and restarted 22.5 us after its release, at every
 corner.
 
+Runs on the extracted core
+--------------------------
+
+Three more steps run on the drawn analog core, whose flat extraction every
+whole-filter bench now simulates (the three sections, the clock generator,
+the bias cell and the wiring between them).
+
+``make recorded_folded`` measures supply ripple near the sampling rate where
+it lands in the output. Its two decks (``supply_a1``, ``supply_a2``) hold the
+input at vref and put 10 mV of ripple on vdd at four frequencies each: 1,
+48, 54.5 and 97 kHz, and 4, 45.5, 49 and 101.5 kHz. In range A each lands on
+its own 500 Hz step below fs/2 (48 kHz at 2 kHz, 49 kHz at 1 kHz, 97 kHz at
+3 kHz and so on). ``recorded/tones.py folded`` fits the ripple on vdd and
+vout, n1 and n2 at the frequency each ripple lands on, over 4 to 6 ms and
+again over 2 to 4 ms for the drift. ``scripts/supply_curve.py`` draws the
+datasheet's curve from the step.
+
+The step ran at commit 3096853 with -j 6 in 228 s, and all six runs gave
+clock_faults = 0. Rejection is the ripple on vdd against what of it reaches
+the node at the frequency it lands on:
+
+=====================================  ========  =========  ========
+ripple, where it lands                 typical   slow_cold  fast_hot
+=====================================  ========  =========  ========
+1 kHz, in band, vout (dB)              44.3      41.9       41.0
+4 kHz, in band, vout (dB)              34.7      37.1       32.6
+45.5 kHz at 4.5 kHz, vout (dB)         14.0      14.8       12.6
+48 kHz at 2 kHz, vout (dB)             16.3      17.9       15.4
+49 kHz at 1 kHz, vout (dB)             16.6      17.9       15.7
+54.5 kHz at 4.5 kHz, vout (dB)         13.8      16.7       13.3
+97 kHz at 3 kHz, vout (dB)             14.4      14.1       14.4
+101.5 kHz at 1.5 kHz, vout (dB)        15.9      15.4       16.0
+49 kHz at 1 kHz, n1 (dB)               19.2      20.6       18.3
+49 kHz at 1 kHz, n2 (dB)               16.3      17.9       15.3
+=====================================  ========  =========  ========
+
+The largest drift between the two windows was 2.1 dB (supply_a1 at
+fast_hot), so these figures are known to about 2 dB. The first version of
+the step ended its runs at 5 ms and read a drift of 10 dB, because its
+earlier window still held the start-up (doc/design_notes.rst).
+
+``make recorded_clock_range`` runs the filter at 40 and 200 kHz master
+clocks (``recorded/fixture_40k.inc`` and ``fixture_200k.inc``, with the
+master clock typed out by ``benches/make_clock.py``'s writer and the reset
+released after the same number of clocks). Each deck is a 100 kHz deck with
+every time divided and every frequency multiplied by clk/100 kHz: a
+full-scale tone at clk/100 for gain, THD and output settling, and a stopband
+tone one octave above the edge with a reference tone at clk/100 for the
+attenuation. The clock check takes the run's master clock
+(``belowband.clocks --master-hz``), so a half period off the scaled nominal
+or a late first period counts. The step ran at commit b21e014 with -j 5 in
+907 s, and all 24 runs gave clock_faults = 0.
+
+==========================  ============  ============  ============
+figure                      typical       slow_cold     fast_hot
+==========================  ============  ============  ============
+40 kHz A gain_db            -0.068        -0.069        -0.069
+40 kHz A thd_db             -79.6         -74.1         -80.8
+40 kHz A settle_us          1.18          1.11          1.25
+40 kHz A atten_db           60.46         60.05         60.44
+40 kHz B gain_db            -0.125        -0.126        -0.126
+40 kHz B thd_db             -83.9         -72.7         -81.8
+40 kHz B settle_us          1.15          1.16          1.26
+40 kHz B atten_db           60.65         60.06         60.68
+200 kHz A gain_db           -0.070        -0.074        -0.072
+200 kHz A thd_db            -70.0         -67.0         -69.9
+200 kHz A settle_us         1.20          1.31          1.25
+200 kHz A atten_db          59.06         59.49         58.90
+200 kHz B gain_db           -0.125        -0.128        -0.127
+200 kHz B thd_db            -77.8         -72.1         -76.6
+200 kHz B settle_us         1.16          1.27          1.27
+200 kHz B atten_db          59.95         59.93         59.89
+==========================  ============  ============  ============
+
+The gains' drift between the two fit windows was 0.0011 dB or less and the
+attenuations' 0.60 dB or less (40 kHz A at fast_hot), within the bounds
+that the sign-off rows set for the tone benches.
+
+Convergence of the 1 kHz THD
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+tone_1k at typical on the extracted core was rerun with tighter tolerances,
+each a copy of ``benches/tone_1k.sp`` with one ``.options`` line added,
+as one-off ``signoff sim`` runs on the working tree after a5946a3 with the
+core drawn (the decks are not committed):
+
+CONVERGENCE_TABLE
 What was not run
 ----------------
 
@@ -366,6 +454,10 @@ What was not run
 * The alias and sweep runs ran at typical only, with no mismatch.
 * The sweep compares magnitudes only, not phase.
 * The block benches and the crossings were not rerun here.
+* Of the steps above, only folded and clock_range ran on the extracted core;
+  timing, supply, recovery, events, full scale, alias and the sweep were not
+  rerun on it.
+* The folded ripple ran in range A only.
 * ``make recorded`` itself was not run, because the project Makefile does not
   have the target yet. Its steps were run one at a time as described under
   "The run", and ``scripts/recorded_report.py`` was run as a separate command

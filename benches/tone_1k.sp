@@ -2,6 +2,10 @@
 .param range_b=0 amp=0.4 freq=1k tone_start=100u tone_ramp=500u
 .include filter_fixture.inc
 
+* THD converges only at reltol=1e-5: it moved 0.9 dB from the default to
+* 1e-4, 0.9 dB more to 1e-5, then 0.03 dB to 1e-6 on the extracted core.
+.options reltol=1e-5
+
 vsup vdd 0 pwl(0 0 20u {vdd})
 btone tone 0 v = vdd/2 + amp*ramp(time, tone_start, tone_ramp)*sin(2*pi*freq*(time - tone_start))
 

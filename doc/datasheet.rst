@@ -127,9 +127,9 @@ periodic noise analysis. The model takes each OTA's noise from a closed-loop
 .noise run with the capacitors of each phase, as the switched capacitors
 hold it, and adds kT/C of every switched capacitor. The OTAs give most of it
 (the model bench prints ota_noise_uv and ktc_noise_uv apart), and the
-specification's stretch goal of 66 dB is not met. A larger Miller capacitor was tried and reached 65.2 dB at
-fast_hot at best (doc/design_notes.rst). How far the 1 kHz THD is
-converged is in doc/recorded_runs.rst ("Convergence").
+specification's stretch goal of 66 dB is not met. A larger Miller
+capacitor was tried and reached 65.2 dB at fast_hot at best (doc/design_notes.rst). How far the 1 kHz THD is
+converged is in doc/recorded_runs.rst ("Convergence of the 1 kHz THD").
 
 Master clock range
 ------------------
@@ -247,11 +247,11 @@ Supply rejection and recovery
 Supply ripple near the sampling rate and its multiples is the filter's
 weakest point. Belowband samples in every section, so ripple at n·fs ± f
 reaches the output at f, the frequency it folds to, and in the single-ended
-core it is rejected by only 13 to 18 dB there, against 33 to 44 dB in the
+core it is rejected by only 12.6 to 17.9 dB there, against 33 to 44 dB in the
 passband. The curve below is the recorded folded-ripple runs on the
 extracted core at the three corners, with the input at vref and 10 mV of
 ripple at each of four frequencies a run, measured at vout where each one
-lands (doc/recorded_runs.rst, "Supply ripple on the extracted core").
+lands (doc/recorded_runs.rst, "Runs on the extracted core").
 
 .. image:: supply_rejection.png
 

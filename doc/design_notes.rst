@@ -647,3 +647,18 @@ runs with SDF (9,885 compared instead of 9,997): the main testbench has an
 event-ordering race on clk edges. Fix: the new samples are timed from time
 0, which restores 9,997. The race in the main testbench is still there and
 is listed as open.
+
+THD of the extracted core at tighter tolerances
+-----------------------------------------------
+
+The open convergence item was rerun on the extracted core. tone_1k's THD at
+typical read -74.99 dB at ngspice's defaults, -75.93 dB at reltol=1e-4 and
+-76.80 dB at 1e-5, and the THD of one sample a period -80.2, -89.5 and
+-95.9 dB (doc/recorded_runs.rst). Cause: with a 0.4 V tone, reltol's
+default of 1e-3 allows errors of a few hundred microvolts on every node,
+and the harmonics that the fit reads at -75 dB are 70 uV. Every tenfold cut
+moves the figure down by about a decibel, and the sampled figure by more,
+so what the default tolerances read is partly integration error. At
+reltol=1e-6 the THD read -76.83 dB, 0.03 dB from 1e-5. Fix: tone_1k runs at
+reltol=1e-5. It takes about five times as long, and it is the longest run
+of the sign-off, so CI's wall time is now set by tone_1k's three corners.

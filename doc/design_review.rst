@@ -609,3 +609,65 @@ run that covers it.
      - ``tests/test_results_tables.py``: a small run with known figures, the
        worst taken toward either bound, and a missing, garbled or
        incomplete run that fails.
+   * - A9
+     - high
+     - 20 mV of supply ripple at 49 kHz folds to 1 kHz and reaches the
+       output at 2.7 to 3.3 mV (16 to 18 dB of rejection, against 45 dB in
+       band), and the datasheet gave rejection only at 1.5 and 11.5 kHz.
+     - Rejection is recorded on the extracted core against ripple
+       frequency, measured where each ripple lands, with the sections'
+       outputs as inner nodes. The path is each OTA's second stage: its
+       Miller capacitor ties the PMOS gate to the output, so once the loop
+       gain falls the output follows vdd (an OTA in a loop with a feedback
+       factor of one half passes vdd at -32 dB below 10 kHz, -23 dB at
+       49 kHz), and each section samples that as a signal. No cheap mend
+       exists in the single-ended core: the fix is the OTA's compensation,
+       which changes every section. The datasheet gives the curve, the
+       mechanism and the supply that Belowband needs; the fully
+       differential version is the structural fix.
+     - ``make recorded_folded`` at commit 3096853: 12.6 to 17.9 dB near fs
+       and 2fs at vout, 32.6 to 44.3 dB in band, at three corners; 18.3 to
+       20.6 dB at section1's output for 49 kHz (doc/recorded_runs.rst, the
+       datasheet's "Supply rejection and recovery").
+   * - A10
+     - low
+     - The response scales with the master clock, but no range was
+       specified.
+     - The datasheet states 40 to 200 kHz (range A edge 2 to 10 kHz, range
+       B edge 1 to 5 kHz), the two ends run.
+     - ``make recorded_clock_range`` at commit b21e014: both ranges at 40
+       and 200 kHz, three corners, 24 runs with clock_faults = 0. Gain
+       between -0.066 and -0.128 dB, attenuation one octave above the edge 58.9 dB or
+       more, THD -67.0 dB or better, output settled within 1.31 us.
+   * - A11
+     - low
+     - tone_1k's THD moved 0.65 dB at ten times tighter tolerances.
+     - Rerun on the extracted core with reltol at 1e-4, 1e-5 and 1e-6 and
+       with the four tight tolerances. The THD fell by about 0.9 dB with
+       each tenfold cut down to 1e-5 and by 0.03 dB from 1e-5 to 1e-6, so
+       tone_1k now runs at reltol=1e-5 at every corner.
+     - One-off runs at typical (doc/recorded_runs.rst, "Convergence of the
+       1 kHz THD"); tone_1k's rows in every CI run.
+   * - A12
+     - medium
+     - The loop bench counted a damping capacitor fed from its own OTA as
+       input and output load, where in its phase it is feedback: s1a_p2 ran
+       at a feedback factor of 0.333 against 0.667 and read 82.7° against
+       77.7°.
+     - ``design.loads()`` counts such a capacitor as feedback in its own
+       phase, ``benches/loop.sp`` is regenerated from it, and an empty side
+       keeps only its wire estimate.
+     - ``tests/test_design.py``: every loop's cf/(cf + cin) in
+       ``benches/loop.sp`` equals the model's feedback factor within 1 %
+       (the old bench fails on s1a_p1 and s1a_p2), and the committed bench
+       is the generator's output. s1a_p2 now reads 76.5° at typical; the
+       worst of the twelve loops is unchanged within 0.1°
+       (doc/design_notes.rst).
+   * - A13
+     - low
+     - The tone fit returned 0 dB when the tone column was the output
+       column, and minus the attenuation when the reference frequency was
+       the test frequency.
+     - Both raise.
+     - ``tests/test_measure.py``, one case each (both fail on the old
+       code).

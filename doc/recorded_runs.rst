@@ -443,7 +443,25 @@ each a copy of ``benches/tone_1k.sp`` with one ``.options`` line added,
 as one-off ``signoff sim`` runs on the working tree after a5946a3 with the
 core drawn (the decks are not committed):
 
-CONVERGENCE_TABLE
+=========================================================  ========  ==============  ==========
+options                                                    thd_db    sampled_thd_db  run time
+=========================================================  ========  ==============  ==========
+ngspice defaults (the sign-off's tone_1k)                  -74.99    -80.2           2.8 min
+reltol=1e-4                                                -75.93    -89.5           7.7 min
+reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-15 (tight)   -76.13    -92.7           11 min
+reltol=1e-5                                                -76.80    -95.9           14 min
+reltol=1e-6                                                -76.83    -95.8           28 min
+=========================================================  ========  ==============  ==========
+
+Run times are wall times with up to six other runs beside them. The gain
+moved by less than 0.001 dB in every run. The THD falls with every tenfold
+cut of reltol, and the THD of one sample a period falls faster, so what the
+default tolerances read as distortion is mostly integration error, and the
+sign-off's figure is pessimistic. reltol alone accounts for most of the
+move, and abstol, vntol and chgtol for the rest at 1e-4. From 1e-5 to 1e-6 the THD moved
+0.03 dB, so reltol=1e-5 converges it, and ``benches/tone_1k.sp`` now runs
+at reltol=1e-5. Its tight copy runs at 1e-6 with the other three
+tolerances.
 What was not run
 ----------------
 

@@ -25,10 +25,19 @@ def test_tight_decks_change_only_tolerances_and_include():
     for bench in make_decks.TONE_BENCHES:
         original = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
         tight = (HERE / f"{bench}_tight.sp").read_text().splitlines()
-        assert f".options {make_decks.TIGHT}" in tight
+        assert f".options {make_decks.tight_options(original)}" in tight
         assert "set xtrtol=7" in tight
         kept = [line for line in tight[2:] if not line.startswith((".options", ".include"))]
-        assert kept == [line for line in original[1:] if not line.startswith(".include")]
+        assert kept == [line for line in original[1:] if not line.startswith((".include", ".options"))]
+
+
+def test_tight_options_follow_the_bench():
+    assert make_decks.tight_options(["* a bench", ".tran 1u 1m"]) == make_decks.TIGHT
+    assert make_decks.tight_options([".options reltol=1e-5"]) == "reltol=1e-06 abstol=1e-13 vntol=1e-7 chgtol=1e-15"
+    with pytest.raises(make_decks.DeckError, match="ambiguous"):
+        make_decks.tight_options([".options reltol=1e-5 abstol=1e-14"])
+    with pytest.raises(make_decks.DeckError, match="ambiguous"):
+        make_decks.tight_options([".options reltol=1e-5", ".options gmin=1e-15"])
 
 
 def test_sweep_plan_is_clean():

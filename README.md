@@ -120,7 +120,7 @@ extracted core, with other runs beside it; the pair has not been timed on
 the core:
 
 ```
-python3 -m venv .venv && .venv/bin/pip install -e ".[test]" && make typical
+python3 -m venv .venv && .venv/bin/pip install -e ".[test,plots]" && make typical
 ```
 
 Run the tests, the whole sign-off on every configuration and print what is

@@ -453,7 +453,7 @@ reltol=1e-5                                                -76.80    -95.9      
 reltol=1e-6                                                -76.83    -95.8           28 min
 =========================================================  ========  ==============  ==========
 
-Run times are wall times with up to six other runs beside them. The gain
+Run times are wall times with other runs beside them (a CI run beside the last). The gain
 moved by less than 0.001 dB in every run. The THD falls with every tenfold
 cut of reltol, and the THD of one sample a period falls faster, so what the
 default tolerances read as distortion is mostly integration error, and the

@@ -233,8 +233,8 @@ the high-Q biquad extracted:
 0.8 mV is 0.1 % of the 0.8 V full scale. The THD of the sampled output is
 the figure an ADC sees. The THD rows of the electrical characteristics fit
 the whole waveform, kicks included, and read worse. The period below is the
-one with the largest kick in tone_1k at typical, in the CI run of 6d31490
-(sections extracted, clock generator and bias as schematics).
+one with the largest kick in tone_1k at typical, in the CI of e0f35f3
+(extracted core).
 
 .. image:: output_period.png
 

@@ -611,9 +611,20 @@ between the blocks, but no node that the sections' extractions did not
 have, because the extraction is capacitance only. tone_1k at typical took
 2 min 46 s on the core against 2 min 49 s on the three extracted sections
 with schematic clock generator and bias (``signoff sim``, working tree after
-a5946a3, one run each with other runs beside them). The core's own
-configuration takes about 2.5 minutes and the clock generator's about
-1.5 minutes, beside the whole filter's.
+a5946a3, one run each with other runs beside them).
+
+In the clean-clone CI of e0f35f3 (started 00:30:47 UTC on 2026-12-25, empty
+HOME) ``.ci/run`` took 22 min 52 s on 8 cores and 118 CPU-minutes (6,931 s
+of user and 125 s of system time over all its processes, measured with
+``/usr/bin/time``). The whole filter's configuration took 1320 s, its spec
+check 1173 s of it, set by tone_1k's three corners at reltol=1e-5. The five
+drawn blocks' configurations took 205 to 324 s beside it, and the tests
+6 min 21 s. A clean-clone run of commit 2545152, before tone_1k's tolerance
+was tightened, took 15 min 25 s and 94 CPU-minutes, with every configuration
+passing and two tests failing on the plotting package that ``.ci/run`` did
+not install yet (now it does). So the converged THD costs about 7.5 minutes
+of wall time and 24 CPU-minutes. At 118
+CPU-minutes a 2-core machine needs about an hour, inside CI's two hours.
 
 The clock generator's configuration
 -----------------------------------

@@ -121,9 +121,9 @@ check: all
 	exit $$status
 
 # the whole filter at the typical corner, range A
-# Both runs go side by side and print nothing until they end; tone_1k alone takes about five minutes.
+# Both runs go side by side and print nothing until they end; tone_1k, at reltol=1e-5, is the longer.
 typical: all
-	@echo "== tone_1k and tone_10k at typical, side by side, about five minutes each"
+	@echo "== tone_1k and tone_10k at typical, side by side, about a quarter of an hour"
 	$(SIGNOFF) sim signoff/belowband.toml tone_1k tone_10k --corner typical --samples 0 -j 2
 
 # block benches and tone_1k at the crossings, outside CI

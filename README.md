@@ -222,9 +222,9 @@ and SciPy (installed into `.venv` below; matplotlib for the datasheet curves).
 
 Set up once and run the whole filter at the typical corner in range A, which
 prints the tone figures. The two whole-filter runs go side by side and print
-nothing until they end. tone_1k alone took 2 min 46 s at typical on the
-extracted core, with other runs beside it; the pair has not been timed on
-the core:
+nothing until they end. In the CI run named above, with the sign-off's other
+runs beside them, tone_1k took 15 min 28 s at typical (it runs at
+reltol=1e-5, where its THD converges) and tone_10k 5 min 54 s:
 
 ```
 python3 -m venv .venv && .venv/bin/pip install -e ".[test,plots]" && make typical

@@ -30,7 +30,9 @@ transmission gate, every capacitor is switched at its bottom plate, and the
 reference-side switches open on early phases, so their injected charge does
 not depend on the signal. The prescaler divides the 100 kHz master clock by 2
 or 4, and the clock generator makes the two nonoverlapping phases, their early
-copies and the complements.
+copies and the complements. Everything but the prescaler is one drawn macro,
+the analog core ``belowband_core``, whose only digital input is clk_fs
+("Layout and area" below).
 
 Pins
 ----
@@ -233,7 +235,7 @@ the high-Q biquad extracted:
 0.8 mV is 0.1 % of the 0.8 V full scale. The THD of the sampled output is
 the figure an ADC sees. The THD rows of the electrical characteristics fit
 the whole waveform, kicks included, and read worse. The period below is the
-one with the largest kick in tone_1k at typical, in the CI of e0f35f3
+one with the largest kick in tone_1k at typical, in the CI of c006946
 (extracted core).
 
 .. image:: output_period.png

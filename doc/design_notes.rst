@@ -613,17 +613,18 @@ have, because the extraction is capacitance only. tone_1k at typical took
 with schematic clock generator and bias (``signoff sim``, working tree after
 a5946a3, one run each with other runs beside them).
 
-In the clean-clone CI of e0f35f3 (started 00:30:47 UTC on 2026-12-25, empty
-HOME) ``.ci/run`` took 22 min 52 s on 8 cores and 118 CPU-minutes (6,931 s
-of user and 125 s of system time over all its processes, measured with
-``/usr/bin/time``). The whole filter's configuration took 1320 s, its spec
-check 1173 s of it, set by tone_1k's three corners at reltol=1e-5. The five
-drawn blocks' configurations took 205 to 324 s beside it, and the tests
-6 min 21 s. A clean-clone run of commit 2545152, before tone_1k's tolerance
+In the clean-clone CI of c006946 (started 00:58:18 UTC on 2026-12-25, empty
+HOME) ``.ci/run`` took 23 min 18 s on 8 cores and 123 CPU-minutes (7,280 s
+of user and 128 s of system time over all its processes, measured with
+``/usr/bin/time``). The whole filter's configuration took 1348 s, set by
+tone_1k's three corners at reltol=1e-5 (16 min 10 s at typical). The five
+drawn blocks' configurations took 209 to 332 s beside it, and the tests
+6 min 38 s. The CI of e0f35f3, the same design, took 22 min 52 s and
+118 CPU-minutes. A clean-clone run of commit 2545152, before tone_1k's tolerance
 was tightened, took 15 min 25 s and 94 CPU-minutes, with every configuration
 passing and two tests failing on the plotting package that ``.ci/run`` did
-not install yet (now it does). So the converged THD costs about 7.5 minutes
-of wall time and 24 CPU-minutes. At 118
+not install yet (now it does). So the converged THD costs about 8 minutes
+of wall time and 29 CPU-minutes. At 123
 CPU-minutes a 2-core machine needs about an hour, inside CI's two hours.
 
 The clock generator's configuration

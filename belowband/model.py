@@ -265,15 +265,20 @@ def section_instances(cells, top_name="belowband"):
     """The sections under the top level: (instance, section, nodes in top-level nets).
 
     The top holds the sections either directly or through the analog core, whose ports are
-    mapped on to the top's nets. Returns also the core's instance and its port map, if any.
+    mapped on to the top's nets. Returns also the core's instance and its port map, if any, and
+    the nodes of every other block (logic, clock generator, bias) in top-level nets.
     """
     _, top = read_subckts((cells / f"{top_name}.spice").read_text())[top_name]
-    found, core = [], None
+    found, core, others = [], None, []
     for instance in top:
+        if instance[0][0] != "x":
+            continue
         nodes, model, _ = split_instance(instance)
         if model in SECTIONS:
             found.append((instance[0], model, nodes))
-        elif model == CORE:
+        elif model != CORE:
+            others.append(nodes)
+        else:
             ports, inner = read_subckts((cells / f"{CORE}.spice").read_text())[CORE]
             if len(ports) != len(nodes):
                 raise ModelError(f"{CORE}: {len(ports)} ports, {len(nodes)} nodes at {instance[0]}")
@@ -281,9 +286,12 @@ def section_instances(cells, top_name="belowband"):
             core = (instance[0], outside)
             for tokens in inner:
                 inner_nodes, inner_model, _ = split_instance(tokens) if tokens[0][0] == "x" else ([], "", {})
+                mapped = [outside.get(node, node) for node in inner_nodes]
                 if inner_model in SECTIONS:
-                    found.append((tokens[0], inner_model, [outside.get(node, node) for node in inner_nodes]))
-    return top, found, core
+                    found.append((tokens[0], inner_model, mapped))
+                elif inner_model:
+                    others.append(mapped)
+    return top, found, core, others
 
 
 def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
@@ -297,7 +305,7 @@ def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
     cells = root / "cells"
     capacitors = capacitor_subckts((cells / "capacitors.spice").read_text(), blocks)
     simulated = read_subckts(Path(netlist).read_text()) if netlist else {}
-    top, sections, core = section_instances(cells)
+    top, sections, core, others = section_instances(cells)
     if not sections:
         raise ModelError("the top level holds no section")
     flat = core is not None and CORE in simulated
@@ -350,12 +358,9 @@ def circuit_from_netlists(network, blocks, netlist=None, root=ROOT):
             raise ModelError(f"{CORE}: simulated ports {ports} differ from the schematic's")
         plates, switches, quiet = own_plates, own_switches, own_quiet
     else:
-        for tokens in top:
-            if tokens[0][0] == "x":
-                nodes, model, _ = split_instance(tokens)
-                if model not in SECTIONS:
-                    # nets of the logic, the clock and bias blocks
-                    quiet.update(nodes)
+        # nets of the logic, the clock and bias blocks
+        for nodes in others:
+            quiet.update(nodes)
 
     for prefix, outside, named in named_nets:
         for cap in network.caps:

@@ -10,9 +10,9 @@ from pathlib import Path
 import pytest
 
 from belowband.fingers import number
+from planting import apply_fault
 
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
 OUTPUTS = ("p1", "p1b", "p2", "p2b", "p1e", "p1eb", "p2e", "p2eb")
 EDGES = {"clk_fs": ("metal3", "north"), "vdd": ("metal2", "west"), "vss": ("metal2", "west")}
 EDGES.update({name: ("metal3", "south") for name in OUTPUTS})
@@ -42,9 +42,7 @@ def build(folder):
 def planted(tree, tmp_path, name):
     folder = tmp_path / "tree"
     shutil.copytree(tree, folder)
-    patch = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{name}.patch")], cwd=folder,
-                           capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
+    apply_fault(folder, name)
     return build(folder)
 
 

@@ -7,10 +7,11 @@ from pathlib import Path
 
 import pytest
 
+from planting import apply_fault
+
 ROOT = Path(__file__).resolve().parent.parent
 VIEW = ROOT / "cells" / "belowband_core.v"
 LEF = ROOT / "build" / "layout" / "belowband_core.lef"
-FAULTS = ROOT / "tests" / "faults"
 
 LEF_DIRECTIONS = {"INPUT": "input", "OUTPUT": "output", "INOUT": "inout"}
 
@@ -92,9 +93,7 @@ def test_view_compiles_and_matches_the_lef(pins, tmp_path):
 def test_a_dropped_port_is_caught(pins, tmp_path):
     (tmp_path / "cells").mkdir()
     shutil.copy2(VIEW, tmp_path / "cells")
-    patch = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "core_view_missing_port.patch")], cwd=tmp_path,
-                           capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
+    apply_fault(tmp_path, "core_view_missing_port")
     planted = tmp_path / "cells" / "belowband_core.v"
     assert icarus(tmp_path, [planted]).returncode == 0
     assert verilog_ports(planted) != pins

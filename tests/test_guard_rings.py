@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from planting import apply_fault
+
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
 SECTIONS = ("section1", "biquad_lowq", "biquad_highq")
 
 # sky130A .mag files are written at magscale 1 2, 5 nm a unit
@@ -168,9 +169,7 @@ def test_planted_single_tie_fails(tmp_path):
     shutil.copytree(ROOT / "layout", folder / "layout")
     (folder / "cells").mkdir()
     shutil.copy2(ROOT / "cells" / "capacitors.spice", folder / "cells")
-    patch = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "guard_ring_single_tie.patch")], cwd=folder,
-                           capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
+    apply_fault(folder, "guard_ring_single_tie")
     out = folder / "build" / "layout"
     environment = dict(os.environ, LAYOUT_OUT=str(out))
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from planting import apply_fault
+
 ROOT = Path(__file__).resolve().parent.parent
-FAULTS = ROOT / "tests" / "faults"
 
 
 @pytest.fixture(scope="module")
@@ -34,9 +35,7 @@ def make_layout(folder):
 def planted(tree, tmp_path, name):
     folder = tmp_path / "tree"
     shutil.copytree(tree, folder)
-    patch = subprocess.run(["patch", "-p1", "-i", str(FAULTS / f"{name}.patch")], cwd=folder,
-                           capture_output=True, text=True)
-    assert patch.returncode == 0, patch.stdout + patch.stderr
+    apply_fault(folder, name)
     return make_layout(folder)
 
 

@@ -235,7 +235,7 @@ the high-Q biquad extracted:
 0.8 mV is 0.1 % of the 0.8 V full scale. The THD of the sampled output is
 the figure an ADC sees. The THD rows of the electrical characteristics fit
 the whole waveform, kicks included, and read worse. The period below is the
-one with the largest kick in tone_1k at typical, in the CI of c006946
+one with the largest kick in tone_1k at typical, in the CI of 8cc8a47
 (extracted core).
 
 .. image:: output_period.png

@@ -613,18 +613,19 @@ have, because the extraction is capacitance only. tone_1k at typical took
 with schematic clock generator and bias (``signoff sim``, working tree after
 a5946a3, one run each with other runs beside them).
 
-In the clean-clone CI of c006946 (started 00:58:18 UTC on 2026-12-25, empty
-HOME) ``.ci/run`` took 23 min 18 s on 8 cores and 123 CPU-minutes (7,280 s
+In the clean-clone CI of 8cc8a47 (started 01:55:34 UTC on 2026-12-25, empty
+HOME) ``.ci/run`` took 22 min 47 s on 8 cores and 117 CPU-minutes (6,862 s
 of user and 128 s of system time over all its processes, measured with
-``/usr/bin/time``). The whole filter's configuration took 1348 s, set by
-tone_1k's three corners at reltol=1e-5 (16 min 10 s at typical). The five
-drawn blocks' configurations took 209 to 332 s beside it, and the tests
-6 min 38 s. The CI of e0f35f3, the same design, took 22 min 52 s and
-118 CPU-minutes. A clean-clone run of commit 2545152, before tone_1k's tolerance
+``/usr/bin/time``). The whole filter's configuration took 1323 s, set by
+tone_1k's three corners at reltol=1e-5 (15 min 4 s at typical). The five
+drawn blocks' configurations took 222 to 322 s beside it, and the tests
+6 min 21 s. The CI of c006946, the same design, took 23 min 18 s and
+123 CPU-minutes, and that of e0f35f3 22 min 52 s and 118 CPU-minutes.
+A clean-clone run of commit 2545152, before tone_1k's tolerance
 was tightened, took 15 min 25 s and 94 CPU-minutes, with every configuration
 passing and two tests failing on the plotting package that ``.ci/run`` did
 not install yet (now it does). So the converged THD costs about 8 minutes
-of wall time and 29 CPU-minutes. At 123
+of wall time and 23 to 29 CPU-minutes. At 117 to 123
 CPU-minutes a 2-core machine needs about an hour, inside CI's two hours.
 
 The clock generator's configuration

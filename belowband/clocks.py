@@ -24,7 +24,6 @@ SETTLE = 60e-6
 MASTER_PERIOD = 10e-6
 START_CLOCKS = 4
 BRIDGE_DELAY = 5e-9
-LATEST_START = START_CLOCKS * MASTER_PERIOD + BRIDGE_DELAY
 
 # vectors written by the benches, in this order
 VECTORS = ("clk_fs", "rst_n", "range", "vdd")

@@ -473,6 +473,22 @@ def read_coupling(text, cell):
     return nets, coupling, designed
 
 
+def worst_pair(nets, coupling, designed, cell, aggressors):
+    """Largest capacitance between one of the cell's quiet nets and one of the aggressors, with the
+    pair: (farads, quiet, aggressor). Pairs that a designed capacitor joins are left out."""
+    quiet_nets = SECTIONS[cell].quiet
+    missing = [net for net in quiet_nets + tuple(aggressors) if net not in nets]
+    if missing:
+        raise NetlistError(f"nets {', '.join(missing)} are not in the netlist of {cell}")
+    worst = (0.0, quiet_nets[0], aggressors[0])
+    for quiet in quiet_nets:
+        for aggressor in aggressors:
+            pair = frozenset((quiet, aggressor))
+            if pair not in designed and coupling.get(pair, 0.0) > worst[0]:
+                worst = (coupling[pair], quiet, aggressor)
+    return worst
+
+
 def worst_coupling(text, cell):
     """Largest capacitance between a quiet net (virtual ground, top plate) and a swinging net.
 
@@ -480,19 +496,10 @@ def worst_coupling(text, cell):
     moves the pole and Q, which the simulation measures, and Magic also counts met4 over met3
     above every MIM plate there. Nets inside the OTAs (xa_n and the like) are not in either class.
     """
-    section = SECTIONS[cell]
     nets, coupling, designed = read_coupling(text, cell)
-    missing = [net for net in section.quiet + section.swinging if net not in nets]
-    if missing:
-        raise NetlistError(f"nets {', '.join(missing)} are not in the netlist of {cell}")
+    worst = worst_pair(nets, coupling, designed, cell, SECTIONS[cell].swinging)
     if not any(GROUNDS.isdisjoint(pair) for pair in coupling):
         raise NetlistError(f"the netlist of {cell} holds no net-to-net capacitor, so the extraction gave no coupling")
-    worst = (0.0, section.quiet[0], section.swinging[0])
-    for quiet in section.quiet:
-        for swinging in section.swinging:
-            pair = frozenset((quiet, swinging))
-            if pair not in designed and coupling.get(pair, 0.0) > worst[0]:
-                worst = (coupling[pair], quiet, swinging)
     return worst
 
 
@@ -502,18 +509,7 @@ def worst_clock_coupling(text, cell):
     The swinging class above holds only signal nets, so these aggressors get their own figure and
     their own bound. Pairs that a designed capacitor joins are left out as there.
     """
-    section = SECTIONS[cell]
-    nets, coupling, designed = read_coupling(text, cell)
-    missing = [net for net in section.quiet + CLOCK_AGGRESSORS if net not in nets]
-    if missing:
-        raise NetlistError(f"nets {', '.join(missing)} are not in the netlist of {cell}")
-    worst = (0.0, section.quiet[0], CLOCK_AGGRESSORS[0])
-    for quiet in section.quiet:
-        for aggressor in CLOCK_AGGRESSORS:
-            pair = frozenset((quiet, aggressor))
-            if pair not in designed and coupling.get(pair, 0.0) > worst[0]:
-                worst = (coupling[pair], quiet, aggressor)
-    return worst
+    return worst_pair(*read_coupling(text, cell), cell, CLOCK_AGGRESSORS)
 
 
 # Bench

@@ -83,7 +83,10 @@ stays low while rst_n is low, so it is low from the third rising clk edge
 after rst_n falls. The first period after the release starts within four
 clocks. A change of rst_n or range within 3 ns of a rising clk edge may take
 effect one clock later. After power-up rst_n must be held low for at least
-two rising clk edges, after which clk_fs is known. With one edge the
+two rising clk edges. clk_fs is then known from the fourth rising clk edge
+after power-up and may be unknown in gate-level simulation before then: the
+stop detector's second stage is first known after the third edge, so the
+load that sets clk_fs low comes at the fourth. With one edge the
 divider's stop stages are still unknown, and in the gate-level and routed
 netlists clk_fs then stays unknown and never starts. Every input needs edges
 of 1 ns or less, which leaves margin on the kit's 1.5 ns maximum input
@@ -192,11 +195,11 @@ Output timing
 vout is held for a whole period, but it is not a clean staircase. At the
 start of phase 1 (the rising edge of clk_fs) the sampling capacitors of the
 high-Q biquad switch onto vout and onto n2 and draw charge from them, so vout
-kicks by up to about 130 mV at full scale and recovers within about a
-microsecond. The kick grows with the signal. At the start of phase 2 (the
-falling edge) vout steps to its new sample. An ADC should therefore sample
-vout once per period, at least 2 us after either clk_fs edge and before the
-next one.
+kicks by up to about 130 mV at full scale with 5 pF at vout (more with a
+lighter load) and recovers within about a microsecond. The kick grows with
+the signal. At the start of phase 2 (the falling edge) vout steps to its
+new sample. An ADC should therefore sample vout once per period, at least
+2 us after either clk_fs edge and before the next one.
 
 In range A the settling time, the kick and the THD of one sample a period
 are rows of the characteristics table above (tone_1k at every corner). In

@@ -349,8 +349,9 @@ timing was not given.
      - ``tests/test_model.py`` and ``tests/test_model_noise.py``.
    * - W9
      - medium
-     - vout kicks by up to 128 mV at the start of phase 1 and settles to
-       0.2 mV about 1.1 us later, so the output is not a clean staircase.
+     - vout, loaded with 5 pF, kicks by up to 128 mV at the start of phase
+       1 and settles to 0.2 mV about 1.1 us later, so the output is not a
+       clean staircase.
      - The kick is charge that b2a's sampling capacitors draw from vout and
        n2 as they switch in, and n2's step reaches vout through the
        unswitched cff. It is kept and specified: tone_1k prints the kick, the
@@ -552,8 +553,9 @@ run that covers it.
      - The pin tables give the true minimum, two rising clk edges.
      - The logic bench holds rst_n low for two edges and for one, at RTL,
        gate level, gate level with SDF at ss_n40C_1v60 and ff_n40C_1v95,
-       and on the routed netlist at three corners. With two, clk_fs is
-       known on every later clock. With one, it stays unknown at gate
+       and on the routed netlist at three corners. With two, the bench
+       counts unknowns from the fourth rising clk edge, from which clk_fs
+       is known, and finds none. With one, it stays unknown at gate
        level and routed (RTL starts it, optimistically), which the bench
        prints. ``tests/faults/logic_long_stop.patch`` adds a third stop
        stage and fails the two-edge case (``tests/test_logic.py``).

@@ -186,7 +186,7 @@ describes the floorplans, the ports and the extraction.
 | ibias | input | bias current, 10 uA sunk by the bias diode |
 | clk | input | master clock, 100 kHz nominal, 40 to 200 kHz supported (the response scales with it), rail to rail, edges of 1 ns or less |
 | range | input | 0 selects range A (divide by 2), 1 selects range B (divide by 4); edges of 1 ns or less |
-| rst_n | input | active-low reset, held low for at least two rising clk edges after power-up (with one, clk_fs stays unknown in the gate-level and routed netlists); clk_fs finishes a high phase that has started and is low from the third rising clk edge after rst_n falls; edges of 1 ns or less |
+| rst_n | input | active-low reset, held low for at least two rising clk edges after power-up (with one, clk_fs stays unknown in the gate-level and routed netlists); after power-up clk_fs is known from the fourth rising clk edge and may be unknown in gate-level simulation before then; clk_fs finishes a high phase that has started and is low from the third rising clk edge after rst_n falls; edges of 1 ns or less |
 
 ## Layout of the repository
 
